@@ -1,0 +1,42 @@
+PDK_ROOT ?= /opt/pdk
+CELL_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIG = signoff/kokmod.toml
+CORNERS = tt_27C_1v80 ss_m40C_1v62 ff_85C_1v98
+
+.PHONY: all logic test dc signoff switch comparator blocks
+
+all: logic
+
+# ENCODER TO KIT CELLS
+logic: build/logic/kokmod_logic.spice
+
+build/logic/kokmod_logic.json: rtl/kokmod_logic.sv
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -p "read_slang $<; synth -top kokmod_logic -flatten; abc -liberty $(CELL_LIB) -dont_use sky130_fd_sc_hd__lpflow_*; opt_clean; write_json $@"
+
+build/logic/kokmod_logic.spice: build/logic/kokmod_logic.json kokmod/netlist.py
+	python3 -m kokmod.netlist $< kokmod_logic $(CELL_SPICE) $@
+
+# MAIN JOB AND TESTS
+dc: logic
+	signoff sim $(CONFIG) dc --corner tt_27C_1v80 --at dcin=-0.6,0,0.6
+
+test: logic
+	python3 -m pytest -q tests
+
+signoff: logic
+	signoff run $(CONFIG)
+
+# REVIEW BENCHES AND SWEEPS, RESULTS RECORDED IN doc/design_notes.md
+switch:
+	signoff sim $(CONFIG) switch --corner ss_m40C_1v62
+
+comparator:
+	signoff sim $(CONFIG) comparator --corner tt_27C_1v80 --samples 20
+	signoff sim $(CONFIG) comparator --corner ss_m40C_1v62
+
+blocks: logic
+	for corner in $(CORNERS); do \
+	  for bench in ota1 ota2 startup settle; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
+	done

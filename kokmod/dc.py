@@ -1,0 +1,112 @@
+"""Whole modulator on transistors at one DC input: mean code, error and supply power."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 100e-9
+RESET_END = 497.5e-9
+SETTLING_CODES = 32
+CODES = 256
+UNITS = 4
+
+
+def sample_times(first_phase=0, count=SETTLING_CODES + CODES):
+    """Middle of each phase after reset: code k is the select applied in phase k."""
+    start = np.ceil((RESET_END - 22.5e-9) / (PERIOD / 2))
+    phases = start + first_phase + np.arange(count)
+    return phases * PERIOD / 2 + 22.5e-9
+
+
+def decode_codes(time, ups, downs, times, threshold):
+    """Unit selects at the given times to codes from -4 to +4."""
+    ups = np.atleast_2d(ups)
+    downs = np.atleast_2d(downs)
+    if ups.shape[0] != UNITS or downs.shape[0] != UNITS:
+        raise ValueError("need four up and four down selects")
+    if times[0] < time[0] or times[-1] > time[-1]:
+        raise ValueError("sample times outside the simulated span")
+    codes = np.zeros(len(times), dtype=int)
+    for up, down in zip(ups, downs):
+        up_at = np.interp(times, time, up) > threshold
+        down_at = np.interp(times, time, down) > threshold
+        if np.any(up_at & down_at):
+            raise ValueError("a unit is selected up and down at once")
+        codes += up_at.astype(int) - down_at.astype(int)
+    return codes
+
+
+def error_pct(codes, dcin):
+    """Mean code against the input, in % of full scale (code 4 is full scale)."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size == 0:
+        raise ValueError("no codes")
+    return 100.0 * (codes.mean() / UNITS - dcin)
+
+
+def average_power_mw(time, current, vdd, start, stop):
+    """Mean supply power over [start, stop]; current is the supply source's, negative when sourcing."""
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise ValueError("no supply samples in the window")
+    t = time[inside]
+    charge = np.trapezoid(current[inside], t)
+    return -1e3 * vdd * charge / (t[-1] - t[0])
+
+
+def read_table(path):
+    lines = Path(path).read_text().splitlines()
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:])
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise ValueError(f"{path}: table does not match its header")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def write_deck(folder, header, netlist, trimcode=None):
+    body = (ROOT / "benches" / "dc.sp").read_text().split("\n", 1)[1]
+    if trimcode is not None:
+        body = body.replace(".param trimcode=3", f".param trimcode={trimcode}")
+    deck = folder / "dc_run.sp"
+    deck.write_text(
+        "* kokmod dc run\n"
+        f".include {header}\n"
+        f".include {netlist}\n"
+        f".include {ROOT / 'spice' / 'kokmod.spice'}\n" + body
+    )
+    return deck
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    dcin = float(os.environ["SIGNOFF_DCIN"])
+    deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / "dc_run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stdout.lower().replace("reltol", ""):
+        print(result.stdout[-3000:], file=sys.stderr)
+        raise SystemExit("dc: ngspice failed")
+    table = read_table(folder / "dc.dat")
+    time = table["time"]
+    ups = [table[f"v(xdut.up{j})"] for j in range(1, UNITS + 1)]
+    downs = [table[f"v(xdut.dn{j})"] for j in range(1, UNITS + 1)]
+    times = sample_times()
+    codes = decode_codes(time, ups, downs, times, vdd / 2)
+    kept = codes[SETTLING_CODES:]
+    power = average_power_mw(time, table["i(vsup)"], vdd, times[SETTLING_CODES] - 22.5e-9, times[-1] + 22.5e-9)
+    np.savetxt(folder / "codes.txt", codes, fmt="%d")
+    print(f"mean_code = {kept.mean() / UNITS:.5f}")
+    error = error_pct(kept, dcin)
+    print(f"error_signed_pct = {error:.4f}")
+    print(f"error_pct = {abs(error):.4f}")
+    print(f"power_mw = {power:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,76 @@
+import numpy as np
+import pytest
+
+from kokmod import dc
+
+
+def square_selects(levels, times, high=1.8):
+    """Unit selects that hold the given codes around each sample time."""
+    time = np.sort(np.concatenate([times - 20e-9, times + 20e-9]))
+    ups, downs = [], []
+    for unit in range(4):
+        up = np.array([high if code > unit else 0.0 for code in levels for _ in (0, 1)])
+        down = np.array([high if -code > unit else 0.0 for code in levels for _ in (0, 1)])
+        ups.append(up)
+        downs.append(down)
+    return time, ups, downs
+
+
+def test_decode_known_codes():
+    times = dc.sample_times(count=5)
+    levels = [4, -4, 0, 3, -1]
+    time, ups, downs = square_selects(levels, times)
+    assert list(dc.decode_codes(time, ups, downs, times, 0.9)) == levels
+
+
+def test_sample_times_follow_the_reset_and_phases():
+    times = dc.sample_times(count=3)
+    assert times[0] > dc.RESET_END
+    assert np.allclose(np.diff(times), 50e-9)
+
+
+def test_error_known_answer_and_sign():
+    assert dc.error_pct([2] * 10, 0.5) == pytest.approx(0.0)
+    assert dc.error_pct([3, 2], 0.6) == pytest.approx(2.5)
+    assert dc.error_pct([-3, -2], -0.6) == pytest.approx(-2.5)
+
+
+def test_error_of_no_codes_fails():
+    with pytest.raises(ValueError):
+        dc.error_pct([], 0.0)
+
+
+def test_power_known_answer():
+    time = np.linspace(0, 1e-6, 101)
+    current = np.full_like(time, -1e-3)
+    assert dc.average_power_mw(time, current, 1.8, 0, 1e-6) == pytest.approx(1.8)
+    current[50:] = -3e-3
+    assert dc.average_power_mw(time, current, 1.8, 0.5e-6, 1e-6) == pytest.approx(5.4, rel=0.02)
+
+
+def test_power_outside_the_record_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError):
+        dc.average_power_mw(time, -np.ones(11), 1.8, 2e-6, 3e-6)
+
+
+def test_unit_up_and_down_at_once_fails():
+    times = dc.sample_times(count=2)
+    time, ups, downs = square_selects([1, 1], times)
+    downs[0] = ups[0]
+    with pytest.raises(ValueError):
+        dc.decode_codes(time, ups, downs, times, 0.9)
+
+
+def test_missing_unit_fails():
+    times = dc.sample_times(count=2)
+    time, ups, downs = square_selects([1, 1], times)
+    with pytest.raises(ValueError):
+        dc.decode_codes(time, ups[:3], downs, times, 0.9)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "dc.dat"
+    path.write_text("time i(vsup)\n0 1\n1e-9\n")
+    with pytest.raises(ValueError):
+        dc.read_table(path)

@@ -1,0 +1,142 @@
+from pathlib import Path
+
+import pytest
+
+from kokmod import trim
+
+CASES = Path(__file__).parent / "cases"
+
+# 7.5 uA at code 0, 9 % steps: 20 x itest is 150.0, 163.5, ... 274.2 uA
+GEOMETRIC = {code: 7.5 * 1.09 ** code for code in trim.CODES}
+
+
+def table(itest, tail):
+    return {code: (itest[code], tail[code]) for code in trim.CODES}
+
+
+# SELECTION
+
+def test_nearest_code_known_answer():
+    assert trim.nearest_code(GEOMETRIC) == 3
+
+
+def test_nearest_code_uses_the_mirror_ratio():
+    # 10 uA at code 5 is the target only through the 1/20 mirror; 200 uA read as is would pick code 0
+    itest = {code: 10.0 * 1.09 ** (code - 5) for code in trim.CODES}
+    assert trim.nearest_code(itest) == 5
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_nearest_code_in_both_orders(order):
+    values = [8.0, 8.7, 9.3, 9.85, 10.4, 11.2, 12.0, 13.1]
+    if order == "falling":
+        values.reverse()
+    itest = dict(zip(trim.CODES, values))
+    assert trim.nearest_code(itest) == (3 if order == "rising" else 4)
+
+
+def test_nearest_code_tie_takes_the_lower_code():
+    itest = dict(zip(trim.CODES, [8.0, 10.5, 11.0, 9.5, 12.0, 13.0, 14.0, 15.0]))   # 210 and 190 uA
+    assert trim.nearest_code(itest) == 1
+
+
+def test_nearest_code_missing_code_raises():
+    partial = dict(GEOMETRIC)
+    del partial[6]
+    with pytest.raises(ValueError):
+        trim.nearest_code(partial)
+
+
+def test_error_pct_sign_and_scale():
+    assert trim.error_pct(212.0) == pytest.approx(6.0)
+    assert trim.error_pct(188.0) == pytest.approx(-6.0)
+    assert trim.error_pct(200.0) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_steps_in_both_orders(order):
+    tail = {code: 100.0 * 1.09 ** (code if order == "rising" else -code) for code in trim.CODES}
+    steps = trim.steps_pct(tail)
+    assert sorted(steps) == [1, 2, 3, 4, 5, 6, 7]
+    expected = 9.0 if order == "rising" else 100.0 * (1 / 1.09 - 1)
+    assert all(value == pytest.approx(expected) for value in steps.values())
+
+
+def test_steps_unequal_known_answer():
+    tail = {0: 150.0, 1: 165.0, 2: 178.2, 3: 194.25, 4: 213.675, 5: 232.89, 6: 253.85, 7: 276.69}
+    steps = trim.steps_pct(tail)
+    assert steps[1] == pytest.approx(10.0)
+    assert steps[2] == pytest.approx(8.0)
+    assert steps[4] == pytest.approx(10.0)
+
+
+# NGSPICE OUTPUT
+
+def test_parse_rows_from_log():
+    rows = trim.parse_rows((CASES / "trim_sweep.log").read_text())
+    assert list(rows) == [27.0]
+    assert sorted(rows[27.0]) == list(trim.CODES)
+    itest, tail = rows[27.0][3]
+    assert itest == pytest.approx(9.71272)
+    assert tail == pytest.approx(195.6)
+
+
+def test_parse_rows_garbled_raises():
+    with pytest.raises(ValueError):
+        trim.parse_rows((CASES / "trim_sweep_garbled.log").read_text())
+
+
+def test_parse_rows_repeated_raises():
+    line = "trim_row temp=27.0 code=2 itest=8.9E-06 tail=0.000179\n"
+    with pytest.raises(ValueError):
+        trim.parse_rows(line + line)
+
+
+def test_parse_rows_code_out_of_range_raises():
+    with pytest.raises(ValueError):
+        trim.parse_rows("trim_row temp=27.0 code=8 itest=8.9E-06 tail=0.000179\n")
+
+
+def test_missing_code_fails_the_figures():
+    sweep = trim.parse_rows((CASES / "trim_sweep_missing.log").read_text())
+    drift = {-40.0: {3: (9.0, 180.0)}, 85.0: {3: (11.0, 220.0)}}
+    with pytest.raises(ValueError):
+        trim.figures(sweep, drift, 27.0)
+
+
+def test_check_log_rejects_errors():
+    with pytest.raises(RuntimeError):
+        trim.check_log((CASES / "trim_drift_error.log").read_text())
+    trim.check_log((CASES / "trim_sweep.log").read_text())
+
+
+# FIGURES
+
+def test_figures_known_answer():
+    sweep = trim.parse_rows((CASES / "trim_sweep.log").read_text())
+    drift = {-40.0: {3: (8.0, 170.0)}, 85.0: {3: (12.0, 236.0)}}
+    result = trim.figures(sweep, drift, 27.0)
+    assert result["code"] == 3
+    assert result["error_pct"] == pytest.approx(-2.2)
+    assert result["untrimmed_pct"] == pytest.approx(-2.2)
+    assert result["step_pct_1"] == pytest.approx(100 * (164.6 / 151.0 - 1))
+    assert result["drift_pct_m40"] == pytest.approx(-15.0)
+    assert result["drift_pct_85"] == pytest.approx(18.0)
+
+
+def test_figures_judge_the_tail_at_the_chosen_code():
+    # The pin picks code 5, where the tail is 4 % high although 20 x itest is on target.
+    itest = {code: 10.0 * 1.09 ** (code - 5) for code in trim.CODES}
+    tail = {code: 208.0 * 1.09 ** (code - 5) for code in trim.CODES}
+    drift = {-40.0: {5: (0.0, 176.0)}, 85.0: {5: (0.0, 230.0)}}
+    result = trim.figures({27.0: table(itest, tail)}, drift, 27.0)
+    assert result["code"] == 5
+    assert result["error_pct"] == pytest.approx(4.0)
+    assert result["untrimmed_pct"] == pytest.approx(100 * (208.0 / 1.09 ** 2 / 200.0 - 1))
+    assert result["drift_pct_m40"] == pytest.approx(-12.0)
+
+
+def test_figures_missing_drift_raises():
+    sweep = trim.parse_rows((CASES / "trim_sweep.log").read_text())
+    with pytest.raises(ValueError):
+        trim.figures(sweep, {-40.0: {3: (8.0, 170.0)}}, 27.0)
