@@ -43,7 +43,7 @@ rt2 trim2_src trim2 1k
 
 xdut vdd 0 inp inn vrefp vcm vrefn p1 p2 p1e p2e rst trim0 trim1 trim2 0 kokmod
 
-.options method=gear reltol=1e-3 abstol=1e-12
+.options method=gear reltol=1e-3 abstol=1e-12 klu
 .control
 save i(vsup) v(xdut.up1) v(xdut.up2) v(xdut.up3) v(xdut.up4) v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.dn4) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 tran 0.5n 14.95u 0 1n

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from kokmod import trim
+
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 100e-9
 RESET_END = 497.5e-9
@@ -85,7 +87,11 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     dcin = float(os.environ["SIGNOFF_DCIN"])
-    deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    # The part runs at the code that the production trim selects for its process corner.
+    code = trim.production_code(header, netlist, folder)
+    print(f"trimcode = {code}")
+    deck = write_deck(folder, header, netlist, trimcode=code)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     (folder / "dc_run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stdout.lower().replace("reltol", ""):

@@ -10,6 +10,7 @@ CODES = tuple(range(8))
 NOMINAL = 3
 FORCE_V = 0.3
 DRIFT_TEMPS = (-40, 85)
+PRODUCTION_TEMP, PRODUCTION_VDD = 27, 1.8
 TAIL = "@m.xota1.xmpt.msky130_fd_pr__pfet_01v8[id]"
 SETTLE, WINDOW = "1.5u", "2u"
 
@@ -84,18 +85,19 @@ def measure(label):
             f'echo "trim_row {label} itest=$&itest tail=$&tail"']
 
 
-def deck(header, netlist, code, body):
+def deck(header, netlist, code, body, supply="vdd"):
     return "\n".join([f"* kokmod trim, {os.environ.get('SIGNOFF_CORNER', 'no corner')}",
                       f'.include "{header}"', f'.include "{netlist}"',
-                      f".param trimcode={code} vforce={FORCE_V}",
+                      f".param trimcode={code} vforce={FORCE_V} vtrim={{{supply}}}",
                       TEMPLATE.read_text(), f".save i(vtest) {TAIL}", control(body)])
 
 
-def sweep_deck(header, netlist, temp):
-    body = []
+def sweep_deck(header, netlist, temp, production=False):
+    """The code sweep; production=True runs it as the tester does, at 27 C and 1.8 V, whatever the corner."""
+    body = [f"option temp={PRODUCTION_TEMP}"] if production else []
     for code in CODES:
         body += [f"alterparam trimcode={code}", "reset", *measure(f"temp={temp} code={code}")]
-    return deck(header, netlist, NOMINAL, body)
+    return deck(header, netlist, NOMINAL, body, supply=PRODUCTION_VDD if production else "vdd")
 
 
 def drift_deck(header, netlist, code):
@@ -118,6 +120,12 @@ def simulate(folder, name, text):
 
 
 # PROCEDURE
+
+def production_code(header, netlist, folder):
+    """The code a tester selects for this process corner: the sweep at 27 C and 1.8 V, read at itest."""
+    sweep = simulate(folder, "trim_production", sweep_deck(header, netlist, PRODUCTION_TEMP, production=True))
+    return nearest_code({code: itest for code, (itest, _) in sweep.get(PRODUCTION_TEMP, {}).items()})
+
 
 def figures(sweep, drift, temp):
     """The printed figures from the table at the trim temperature and the drift table."""

@@ -1,9 +1,9 @@
 .subckt kokmod_bias vdd vss trim0 trim1 trim2 ib1 ib2 vcmo
 
 * CORE
-xmn1 x1 vn vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmn1c vn vcn x1 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmn2a x2 vn deg vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmn1 x1 vn vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ unit device, 5 uA, weak inversion for the stack limit
+xmn1c vn vcn x1 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ cascode, keeps mn1 and mn2 at one drain voltage
+xmn2a x2 vn deg vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ eight units against one sets the constant-gm ratio
 xmn2b x2 vn deg vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xmn2c x2 vn deg vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xmn2d x2 vn deg vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
@@ -11,7 +11,7 @@ xmn2e x2 vn deg vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps
 xmn2f x2 vn deg vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xmn2g x2 vn deg vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xmn2h x2 vn deg vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmn2ca pg vcn x2 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmn2ca pg vcn x2 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ cascodes of the eight units
 xmn2cb pg vcn x2 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xmn2cc pg vcn x2 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xmn2cd pg vcn x2 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
@@ -19,40 +19,40 @@ xmn2ce pg vcn x2 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 p
 xmn2cf pg vcn x2 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xmn2cg pg vcn x2 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xmn2ch pg vcn x2 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmp3 a3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xmp4 a4 pg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xmc3 vn vc a3 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmc4 pg vc a4 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmp3 a3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ short PMOS in weak inversion, stack within 1.5 V at ss
+xmp4 a4 pg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ matches mp3
+xmc3 vn vc a3 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cascode, supply rejection of the mirror
+xmc4 pg vc a4 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches mc3
 
 * CASCODE BIAS
-xrpc vdd a5 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmpr vc vc a5 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmnb x5 vn vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmnbc vc vcn x5 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmp6 a6 pg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xmc6 vcn vc a6 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmnr vcn vcn x6 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xrnc x6 vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrpc vdd a5 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ sets the PMOS cascode gate below vdd
+xmpr vc vc a5 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ diode that biases the PMOS cascodes
+xmnb x5 vn vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ copy of the core current for the cascode bias
+xmnbc vc vcn x5 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ matches mn1c
+xmp6 a6 pg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ copy of the core current for the NMOS cascode line
+xmc6 vcn vc a6 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches mc3
+xmnr vcn vcn x6 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ diode that biases the NMOS cascodes
+xrnc x6 vss vss sky130_fd_pr__res_high_po w=0.35 l=40 $ source headroom for the cascoded mirrors
 
 * START-UP
-xmsp a7 pg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xmspc sg vc a7 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmsn1 sg vdd sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmsn2 sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmsip st sg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmsin st sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsg pg st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsc vc st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsp a7 pg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ senses the core current
+xmspc sg vc a7 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches mc3
+xmsn1 sg vdd sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long bleed, far weaker than the sensed current
+xmsn2 sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second half of the bleed
+xmsip st sg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ start-up inverter, minimum size
+xmsin st sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up inverter, minimum size
+xmsg pg st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick, pulls the PMOS gates low while the core is off
+xmsc vc st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick on the cascode line
 
 * OUTPUTS
-xmo1 y1 vn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-xmo1c ib1 vcn y1 vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-xmo2 y2 vn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-xmo2c ib2 vcn y2 vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xmo1 y1 vn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6 $ twice the core current, 10 uA to OTA1
+xmo1c ib1 vcn y1 vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6 $ cascode for the output resistance of the mirror
+xmo2 y2 vn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6 $ twice the core current, 10 uA to OTA2
+xmo2c ib2 vcn y2 vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6 $ cascode for the output resistance of the mirror
 
 * TRIM STRING
-xrbase deg tap7 vss sky130_fd_pr__res_high_po w=1.41 l=41.88
-xrseg6 tap7 tap6 vss sky130_fd_pr__res_high_po w=1.41 l=2.55
+xrbase deg tap7 vss sky130_fd_pr__res_high_po w=1.41 l=41.88 $ fixed part of the degeneration at code 0
+xrseg6 tap7 tap6 vss sky130_fd_pr__res_high_po w=1.41 l=2.55 $ geometric segments, steps of at most 9 %
 xrseg5 tap6 tap5 vss sky130_fd_pr__res_high_po w=1.41 l=2.86
 xrseg4 tap5 tap4 vss sky130_fd_pr__res_high_po w=1.41 l=3.21
 xrseg3 tap4 tap3 vss sky130_fd_pr__res_high_po w=1.41 l=3.58
@@ -61,13 +61,13 @@ xrseg1 tap2 tap1 vss sky130_fd_pr__res_high_po w=1.41 l=4.42
 xrseg0 tap1 tap0 vss sky130_fd_pr__res_high_po w=1.41 l=4.9
 
 * TRIM SELECT
-xmip0 trim0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmin0 trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmip0 trim0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ trim pin buffer, minimum size
+xmin0 trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim pin buffer, minimum size
 xmip1 trim1b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmin1 trim1b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmip2 trim2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmin2 trim2b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms0_0 tap0 trim0b n0_0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms0_0 tap0 trim0b n0_0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap switches, wide to keep their resistance below 1 % of the string
 xms0_1 tap1 trim0 n0_0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms0_2 tap2 trim0b n0_1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms0_3 tap3 trim0 n0_1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -83,7 +83,7 @@ xms2_0 n1_0 trim2b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd
 xms2_1 n1_1 trim2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * OUTPUT COMMON MODE
-xrcm0 vdd cm1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrcm0 vdd cm1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ twelve equal segments, half-supply tap for vcmo, microamps only
 xrcm1 cm1 cm2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrcm2 cm2 cm3 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrcm3 cm3 cm4 vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -95,5 +95,5 @@ xrcm8 cm8 cm9 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrcm9 cm9 cm10 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrcm10 cm10 cm11 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrcm11 cm11 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xccm vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filters the vcmo tap, about 1.8 pF
 .ends kokmod_bias
