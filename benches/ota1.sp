@@ -153,28 +153,11 @@ alter @iprn[acphase] = 180
 ac dec 20 10 10g
 let ti = -(i(vprp) - i(vprn))/(i(vprp) - i(vprn) + 2)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let fu = -1
-let phu = 0
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-if fu > 0
-  let pm_deg = 180 + phu
-  while pm_deg > 180
-    let pm_deg = pm_deg - 360
-  end
-  while pm_deg <= -180
-    let pm_deg = pm_deg + 360
-  end
-  let ugf_mhz = fu/1e6
-  echo "pm_deg = $&pm_deg"
-  echo "ugf_mhz = $&ugf_mhz"
-  let gbw_mhz = ugf_mhz/ac1.beta_net
-  echo "gbw_mhz = $&gbw_mhz"
-  let beta = ac1.beta_net
-  echo "beta = $&beta"
-end
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat t
+let beta = ac1.beta_net
+echo "beta = $&beta"
 
 * CM LOOP, CONTROL NODE FORCED
 alter @iprp[acmag] = 0
@@ -190,24 +173,7 @@ alter cfon = 1
 ac dec 20 10 10g
 let kc = v(xdut.ctl)/(0.5*(v(outp) + v(outn)))
 let tc = -ac3.g1*kc
-let tcdb = db(tc)
-let tcph = 180/pi*cph(tc)
-let fuc = -1
-let phuc = 0
-meas ac fuc when tcdb=0 fall=1
-meas ac phuc find tcph at=fuc
-if fuc > 0
-  let cmfb_pm_deg = 180 + phuc
-  while cmfb_pm_deg > 180
-    let cmfb_pm_deg = cmfb_pm_deg - 360
-  end
-  while cmfb_pm_deg <= -180
-    let cmfb_pm_deg = cmfb_pm_deg + 360
-  end
-  let cm_ugf_mhz = fuc/1e6
-  echo "cmfb_pm_deg = $&cmfb_pm_deg"
-  echo "cm_ugf_mhz = $&cm_ugf_mhz"
-end
+wrdata cmloop.dat tc
 
 * DC GAIN
 setplot ac1

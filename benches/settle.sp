@@ -57,13 +57,9 @@ xload v1p v1n v2p v2n vcm vrefp vrefn ib2 vcmo az az az az az az az az az az az 
 save v(v1p) v(v1n)
 tran 0.05n 1300n 0 0.1n
 let vd = v(v1p) - v(v1n)
-meas tran vfinal avg vd from=1280n to=1295n
-meas tran vstart find vd at=1049n
-let err = abs(vd - vfinal)
-meas tran tlast when err=0.25m fall=last
-let step_v = vfinal - vstart
-let time_ns = (tlast - 1050.15n)*1e9
-echo "step_v = $&step_v"
-echo "time_ns = $&time_ns"
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat vd
+echo "1050.15e-9" > settle.start
 .endc
 .end

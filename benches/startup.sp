@@ -69,7 +69,6 @@ set vfull = "$&vfull"
 
 * SUPPLY RAMP FROM ZERO
 tran 20n 30u uic
-meas tran t95 when i(vib1)=$thr cross=last
 meas tran isettled avg i(vib1) from=25u to=30u
 meas tran ibias avg i(vbias) from=25u to=30u
 let settled_ratio = isettled/$ifin
@@ -78,9 +77,11 @@ if abs(settled_ratio - 1) > 0.05
   echo "Error: the settled current is not the operating point's (ratio $&settled_ratio)"
   quit 1
 end
-let t95_us = t95*1e6
 let ibias_ua = ibias*1e6
-echo "t95_us = $&t95_us"
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat i(vib1)
+echo "$ifin" > startup.final
 echo "ibias_ua = $&ibias_ua"
 
 * SLOW SUPPLY SWEEP FROM ZERO

@@ -19,8 +19,8 @@ xmn2ce pg vcn x2 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 p
 xmn2cf pg vcn x2 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xmn2cg pg vcn x2 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xmn2ch pg vcn x2 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmp3 a3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ short PMOS in weak inversion, stack within 1.5 V at ss
-xmp4 a4 pg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ matches mp3
+xmp3 a3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 ad=116 as=116 pd=800.6 ps=800.6 $ weak inversion keeps the stack under 1.5 V at ss; at 0.15 long, DIBL split the mirror at ff, 85 C
+xmp4 a4 pg vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 ad=116 as=116 pd=800.6 ps=800.6 $ matches mp3
 xmc3 vn vc a3 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cascode, supply rejection of the mirror
 xmc4 pg vc a4 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches mc3
 
@@ -29,13 +29,13 @@ xrpc vdd a5 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ sets the PMOS cascode ga
 xmpr vc vc a5 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ diode that biases the PMOS cascodes
 xmnb x5 vn vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ copy of the core current for the cascode bias
 xmnbc vc vcn x5 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ matches mn1c
-xmp6 a6 pg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ copy of the core current for the NMOS cascode line
+xmp6 a6 pg vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 ad=116 as=116 pd=800.6 ps=800.6 $ copy of the core current for the NMOS cascode line
 xmc6 vcn vc a6 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches mc3
 xmnr vcn vcn x6 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ diode that biases the NMOS cascodes
 xrnc x6 vss vss sky130_fd_pr__res_high_po w=0.35 l=40 $ source headroom for the cascoded mirrors
 
 * START-UP
-xmsp a7 pg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ senses the core current
+xmsp a7 pg vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 ad=116 as=116 pd=800.6 ps=800.6 $ senses the core current
 xmspc sg vc a7 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches mc3
 xmsn1 sg vdd sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long bleed, far weaker than the sensed current
 xmsn2 sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second half of the bleed
