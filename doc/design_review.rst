@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only
-the requirements and the plan. They worked concrete cases through it and reported only faults that
-they could show. A second reading of the plan added five cases (S1 to S5). The table keeps each fault,
+The plan was reviewed before design work started. The review worked concrete cases through it and
+kept only the faults that it could show. A second reading of the plan added five cases (S1 to S5). The table keeps each fault,
 its severity, the fix and the test or run that covers it. Where the covering part is not built yet,
 the case is on ``signoff/pending``.
 
@@ -101,7 +100,7 @@ the case is on ``signoff/pending``.
      - serious
      - The ramp starts with every node at 0 V, and the final value comes from a conducting operating
        point at the same corner and trim code. The bench fails when the settled current misses it.
-     - startup row.
+     - startup row; ``tests/test_measure.py`` (a current that ends below its threshold fails).
    * - S4
      - The clk edge against p1 and p2 and the order of code_a and code_b are not defined, so a code
        can be registered while it changes.
@@ -112,5 +111,8 @@ the case is on ``signoff/pending``.
    * - S5
      - No bench runs at the trim code that a shipped part will have.
      - serious
-     - Each bench runs at the code that the trim procedure selects at 27 C for its process corner.
-     - see ``doc/design_notes.md`` for the benches that do so.
+     - The dc bench runs the production trim sweep (27 C, 1.8 V, read at ``itest``) for its process
+       corner first and converts at the code it selects. The block rows are repeated at the code
+       selected at ss (5) and ff (1), and two rows fail if the trim ever selects another code there.
+     - dc rows; the ``*_trimmed_ss``, ``*_trimmed_ff`` and ``trim_code_*`` rows of
+       ``signoff/kokmod.toml``.

@@ -1,6 +1,7 @@
 """Whole modulator on transistors at one DC input: mean code, error and supply power."""
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -93,6 +94,7 @@ def main():
     print(f"trimcode = {code}")
     deck = write_deck(folder, header, netlist, trimcode=code)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / "dc_run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stdout.lower().replace("reltol", ""):
         print(result.stdout[-3000:], file=sys.stderr)
@@ -111,6 +113,7 @@ def main():
     print(f"error_signed_pct = {error:.4f}")
     print(f"error_pct = {abs(error):.4f}")
     print(f"power_mw = {power:.4f}")
+    print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     return 0
 
 

@@ -25,11 +25,21 @@ Figures name the run that made them; all are from the schematic (no layout is dr
 - Cause: the quantizer was still incomplete in that run (no strobe to the comparators).
 - Fix: the quantizer was finished with its strobe and the comparator bench before the next whole run.
 
+### Bias current four times too high at ff, 85 C
+- Symptom: the ota1 and ota2 benches at ff_85C_1v98 read 46 uA from the bias instead of about 13 uA, and the OTA gain fell to 31 dB.
+- Cause: the PMOS mirror of the constant-gm core was 0.15 um long. At ff and 85 C its cascode bias line fell to 0.08 V, one mirror side ran at 0.78 V source-drain and the other at 0.39 V, and DIBL made them differ by 2.6 times. The loop settled there, in the operating point and in the ramp from zero. At ff and 27 C, and at tt and 85 C, the core was normal.
+- Fix: the four core PMOS devices are 400/0.25. The mirror halves now agree within 0.5 % at every corner, the bias gives 11.2 uA at ff, 85 C, and the PMOS plus NMOS stack at ss, -40 C is 1.48 V against the 1.5 V budget (scratch operating points of the bias at each corner, then the startup bench).
+
+### Whole-modulator runs killed by the time-out
+- Symptom: the first three dc runs at typical gave no value: signoff stopped them after 20 minutes.
+- Cause: a run takes about 25 CPU minutes at typical (below), so the bench's time-out was too short.
+- Fix: the dc bench allows 100 minutes. A 3 us trial at typical and dcin = +0.6 confirmed the loop first: the codes alternate between 2 and 3, with a mean of exactly 0.6 over 40 codes, and v1 and v2 stay within 0.16 V per side.
+
 ## Run time
 
 The budget is 6 CPU minutes for one DC run at the slow corner (R5 of doc/design_review.rst).
 
-Measured so far, single-threaded ngspice 45 on this machine:
+Measured on this machine with ngspice 45:
 - The whole modulator is about 1200 MOSFETs: quantizer 480 (two summing networks, sixteen comparator
   cores, eight set-reset latches), DAC drivers 236, the two integrators with their OTAs and switches, bias 59.
 - Parsing and expanding the netlist takes about 44 s before the transient starts.
@@ -37,3 +47,31 @@ Measured so far, single-threaded ngspice 45 on this machine:
   simulated time, so the 14.95 us run is near 30 CPU minutes at typical.
 - `.options klu` cut the transient time by 27 % in a 2 us trial; a larger maximum step cut the
   point count by 16 % but blurs the phase edges, so it is not used.
+- The 3 us trial at typical took 5.5 minutes of wall time with ngspice's own threads (9.6 CPU
+  minutes), and stored 8900 time points, about 3000 per microsecond.
+
+## Review benches
+
+These benches print figures that no row judges. They were run with `signoff sim` on the schematic.
+
+| Bench | Corner | Figure |
+|---|---|---|
+| switch | ss_m40C_1v62 | bootstrapped switch 0.43, 0.45, 0.47, 0.49, 0.51, 0.54 and 0.56 kohm from 0.1 to 1.3 V |
+| switch | ss_m40C_1v62 | plain 4/0.15 NMOS 0.21, 0.29, 0.52 and 3.3 kohm at 0.1, 0.3, 0.5 and 0.7 V, 1.2 Mohm at 0.9 V |
+| comparator | tt_27C_1v80 | decision for 1 mV 1.14 ns; largest threshold offset 1.23 mV (no mismatch) |
+| comparator | ss_m40C_1v62 | decision for 1 mV 2.10 ns, 0.1 ns over the 2 ns budget; largest threshold offset 0.32 mV |
+
+| comparator | tt_27C_1v80, 10 mismatch samples | threshold offsets: sigma 29 mV over 144 thresholds of 9 samples; the tenth sample gave a failed measurement (28 V) |
+
+The comparator offset with mismatch is about six times the budget of 1/12 LSB, and the decision at ss
+is over its budget. Both are listed in `signoff/pending`. The offset moves the mean code little,
+because the loop suppresses threshold errors, but it will cost SNDR, which the model is to judge.
+The comparator decision at ss is over its budget. It is listed in `signoff/pending`, since the 3 ns
+from the end of a phase to valid selects is what the loop needs, and the dc runs at ss show whether
+the loop still decides in time.
+
+## Trim codes
+
+The production trim at 27 C and 1.8 V selects code 3 at tt, 5 at ss and 1 at ff (trim bench,
+`signoff sim`). Untrimmed, the tail is 12 % low at ss and 16 % high at ff; after trim it is
++3.8 % and -2.1 %.
