@@ -7,6 +7,30 @@ import sys
 from pathlib import Path
 
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+DIFFUSION_UM = 0.29            # source and drain length beside the gate, as in spice/
+OUTPUT_WIRE_FF = 5             # local route from a cell to the analog block it drives
+SPICE_SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3}
+
+
+def width_um(text):
+    """A kit netlist width (SI value with an optional suffix, read by the models as micrometres)."""
+    match = re.fullmatch(r"([0-9.eE+-]+)([unm]?)", text)
+    if not match:
+        raise ValueError(f"unreadable width {text}")
+    return float(match.group(1)) * SPICE_SCALE[match.group(2)]
+
+
+def with_junctions(body):
+    """Add drain and source areas and perimeters to kit transistors that have none."""
+    lines = []
+    for line in body.splitlines():
+        fet = re.search(r"sky130_fd_pr__[np]fet\S*\s.*\bw=(\S+)", line)
+        if fet and not re.search(r"\bad=", line):
+            w = width_um(fet.group(1))
+            area, perimeter = w * DIFFUSION_UM, 2 * (w + DIFFUSION_UM)
+            line += f" ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def cell_ports(library_text):
@@ -85,8 +109,10 @@ def to_spice(netlist, top, library_text):
             for bit in port["bits"]:
                 if isinstance(bit, str):
                     raise ValueError(f"output {name} is tied to a constant")
+                lines.append(f"Cwire_{names[bit]} {names[bit]} vss {OUTPUT_WIRE_FF}f")
     lines.append(f".ends {top}")
-    return "\n".join(lines) + "\n\n" + "\n\n".join(cell_bodies(library_text, used)) + "\n"
+    bodies = [with_junctions(body) for body in cell_bodies(library_text, used)]
+    return "\n".join(lines) + "\n\n" + "\n\n".join(bodies) + "\n"
 
 
 def main(argv=None):

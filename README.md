@@ -78,7 +78,7 @@ hour of CPU for each input. `make blocks`, `make switch` and `make comparator` r
 review benches. `make signoff` runs the whole sign-off, as CI does.
 
 The project needs these tools on the PATH: ngspice 45, Yosys with read_slang, Python 3 with numpy
-and scipy, and `signoff`, the sign-off command of this machine. `signoff` judges every row of the
+and pytest, GNU make and patch, and `signoff`, the sign-off command of this machine. `signoff` judges every row of the
 specification on this project's benches. Only a run whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that what failed is all on `signoff/pending`.
 
