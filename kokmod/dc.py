@@ -1,6 +1,7 @@
 """Whole modulator on transistors at one DC input: mean code, error and supply power."""
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -11,6 +12,7 @@ import numpy as np
 from kokmod import trim
 
 ROOT = Path(__file__).resolve().parent.parent
+FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|no such vector|fatal error", re.I | re.M)
 PERIOD = 100e-9
 RESET_END = 497.5e-9
 SETTLING_CODES = 32
@@ -93,11 +95,14 @@ def main():
     code = trim.production_code(header, netlist, folder)
     print(f"trimcode = {code}")
     deck = write_deck(folder, header, netlist, trimcode=code)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    # ngspice writes its progress straight to the log, so a long run can be followed
+    log_path = folder / "dc_run.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "dc_run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stdout.lower().replace("reltol", ""):
-        print(result.stdout[-3000:], file=sys.stderr)
+    log_text = log_path.read_text(errors="replace")
+    if result.returncode != 0 or FAILED.search(log_text) or not (folder / "dc.dat").exists():
+        print(log_text[-3000:], file=sys.stderr)
         raise SystemExit("dc: ngspice failed")
     table = read_table(folder / "dc.dat")
     time = table["time"]

@@ -94,9 +94,12 @@ def deck(header, netlist, code, body, supply="vdd"):
 
 def sweep_deck(header, netlist, temp, production=False):
     """The code sweep; production=True runs it as the tester does, at 27 C and 1.8 V, whatever the corner."""
-    body = [f"option temp={PRODUCTION_TEMP}"] if production else []
+    body = []
     for code in CODES:
-        body += [f"alterparam trimcode={code}", "reset", *measure(f"temp={temp} code={code}")]
+        # reset restores the deck's own temperature, so the tester's goes after it
+        body += [f"alterparam trimcode={code}", "reset"]
+        body += [f"option temp={PRODUCTION_TEMP}"] if production else []
+        body += measure(f"temp={temp} code={code}")
     return deck(header, netlist, NOMINAL, body, supply=PRODUCTION_VDD if production else "vdd")
 
 

@@ -140,3 +140,12 @@ def test_figures_missing_drift_raises():
     sweep = trim.parse_rows((CASES / "trim_sweep.log").read_text())
     with pytest.raises(ValueError):
         trim.figures(sweep, {-40.0: {3: (8.0, 170.0)}}, 27.0)
+
+
+def test_production_sweep_sets_its_temperature_after_every_reset():
+    lines = trim.sweep_deck("header.spice", "cells.spice", 27, production=True).splitlines()
+    resets = [k for k, line in enumerate(lines) if line == "reset"]
+    assert len(resets) == len(trim.CODES)
+    for k in resets:
+        assert lines[k + 1] == f"option temp={trim.PRODUCTION_TEMP}"
+    assert f"vtrim={{{trim.PRODUCTION_VDD}}}" in "\n".join(lines)
