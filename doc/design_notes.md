@@ -35,20 +35,37 @@ Figures name the run that made them; all are from the schematic (no layout is dr
 - Cause: a run takes about 25 CPU minutes at typical (below), so the bench's time-out was too short.
 - Fix: the dc bench allows 100 minutes. A 3 us trial at typical and dcin = +0.6 confirmed the loop first: the codes alternate between 2 and 3, with a mean of exactly 0.6 over 40 codes, and v1 and v2 stay within 0.16 V per side.
 
+### Production trim ran at the corner temperature
+- Symptom: the dc runs converted at trim code 7 at ss and 0 at ff, while the trim bench selects 5 and 1 there.
+- Cause: the production sweep set 27 C once, before the first `reset`, and `reset` restores the deck's own temperature, so the sweep ran at -40 C and 85 C.
+- Fix: the sweep sets 27 C after every `reset`, and a test checks the order. Run alone on the ss and ff corner headers, it then selects 5 and 1.
+
 ## Run time
 
 The budget is 6 CPU minutes for one DC run at the slow corner (R5 of doc/design_review.rst).
 
-Measured on this machine with ngspice 45:
+Measured on this machine with ngspice 45, one thread per run:
 - The whole modulator is about 1200 MOSFETs: quantizer 480 (two summing networks, sixteen comparator
   cores, eight set-reset latches), DAC drivers 236, the two integrators with their OTAs and switches, bias 59.
 - Parsing and expanding the netlist takes about 44 s before the transient starts.
-- The transient takes about 40 ms of CPU per time point and about 3400 points per microsecond of
-  simulated time, so the 14.95 us run is near 30 CPU minutes at typical.
-- `.options klu` cut the transient time by 27 % in a 2 us trial; a larger maximum step cut the
-  point count by 16 % but blurs the phase edges, so it is not used.
-- The 3 us trial at typical took 5.5 minutes of wall time with ngspice's own threads (9.6 CPU
-  minutes), and stored 8900 time points, about 3000 per microsecond.
+- A dc run (14.95 us of simulated time) stores about 3000 time points per microsecond.
+- In the first whole `signoff run`, eight dc runs ran side by side on the eight cores. One dc run took
+  32.7 to 34.3 CPU minutes at tt_27C_1v80 and 32.8 to 35.7 at ss_m40C_1v62 (ngspice's CPU time,
+  read every 30 s). That is 5.5 to 6 times the budget of 6 CPU minutes at the slow corner.
+- Three settings were tried on a 3 us run at tt and dcin = +0.6, one thread each: the bench as it is
+  (gear, KLU) took 7.7 CPU minutes, the same without KLU 9.5, and trapezoidal integration with KLU
+  6.5, with 20 % fewer time points. The trapezoidal run gave the same mean code, but its code
+  sequence left the gear run's after 12 codes and v1 differed by 5 mV. Without a reference to say
+  which is closer, the bench stays on gear.
+- The time goes into the transistor count and the switching: every 50 ns phase moves about 25
+  bootstrapped switches, 16 comparators and the DAC drivers, and ngspice's step control follows
+  each edge. In an earlier 2 us trial a larger maximum step cut the point count by 16 %, but it
+  blurs the phase edges, so it is not used.
+- The way to the budget is fewer devices in the loop (one comparator per threshold with an input
+  multiplexer, drivers merged into the switch gates) and is left for the next revision. It is listed
+  in `signoff/pending`.
+- The nine dc runs take two rounds on eight cores, about 70 minutes of wall time, so CI is over its
+  30-minute aim. The CI wall time is recorded below.
 
 ## Review benches
 
