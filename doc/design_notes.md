@@ -40,6 +40,11 @@ Figures name the run that made them; all are from the schematic (no layout is dr
 - Cause: the production sweep set 27 C once, before the first `reset`, and `reset` restores the deck's own temperature, so the sweep ran at -40 C and 85 C.
 - Fix: the sweep sets 27 C after every `reset`, and a test checks the order. Run alone on the ss and ff corner headers, it then selects 5 and 1.
 
+### Operating points that need ngspice's transient fallback
+- Symptom: signoff notes that the settle and startup benches reached an operating point only through ngspice's transient fallback.
+- Cause: in settle, the switched-capacitor common-mode control nodes and the capacitor plates have no DC path, as expected. In startup it is the supply sweep, at the points near 0 V where the bias sits in its zero-current state. The conducting operating point that the startup bench compares with converges by gmin stepping.
+- Fix: none needed. The settle bench runs ten reset cycles before its step, and the startup bench fails if its conducting operating point carries less than 2 uA or the ramp ends more than 5 % away from it.
+
 ## Run time
 
 The budget is 6 CPU minutes for one DC run at the slow corner (R5 of doc/design_review.rst).
