@@ -46,23 +46,28 @@ and dn1..4 inside kokmod are the output, and the benches read them there.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from `signoff sim` runs of the
-benches named below on this commit's circuits. The full table of every row and corner is the one
-that `signoff run` prints.
+Every figure is from the schematic (no layout is drawn yet) in a whole `signoff run` of this
+revision's circuits. The block benches run at trim code 3; the rows marked "at trim" repeat them at
+the code that the production trim selects for that process corner (5 at ss, 1 at ff). The dc bench
+runs the production trim itself first.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ff_85C_1v98 | Bench |
 |---|---|---|---|---|---|
-| DC error at -0.6, 0, +0.6 FS | ≤ 1 % FS | | | | dc |
-| Supply power | ≤ 3.6 mW at tt | | | | dc |
-| OTA1 DC gain | ≥ 60 dB | 68.7 dB | 69.5 dB | 67.0 dB | ota1 |
-| OTA1 phase margin | ≥ 60° | 82.5° | 83.3° | 81.1° | ota1 |
-| OTA1 CMFB phase margin | ≥ 60° | 84.9° | 79.6° | 87.5° | ota1 |
-| OTA2 DC gain | ≥ 60 dB | 67.1 dB | 67.4 dB | 65.8 dB | ota2 |
-| OTA2 phase margin | ≥ 60° | 89.9° | 90.7° | 89.6° | ota2 |
-| OTA2 CMFB phase margin | ≥ 60° | 85.3° | 76.4° | 86.0° | ota2 |
-| Bias start-up, t95 from ramp start | ≤ 12 µs | 6.94 µs | | | startup |
-| Trimmed OTA1 tail at 27 °C | ±6 % | | | -2.06 % (code 1) | trim |
-| Settling to 0.05 %, -40 and 85 °C | ≤ 40 ns (extracted) | | 25.0, 26.5 ns | | settle |
+| DC error at -0.6, 0, +0.6 FS | ≤ 1 % FS | 0.16, 0.00, 0.35 % | | | dc |
+| Supply power while converting | ≤ 3.6 mW at tt | 1.07 mW | | | dc |
+| OTA1 DC gain | ≥ 60 dB | 68.6 dB | 69.5 dB, 70.4 dB at trim | 67.0 dB, 66.4 dB at trim | ota1 |
+| OTA1 phase margin | ≥ 60° | 82.5° | 83.3°, 83.8° at trim | 81.1°, 80.7° at trim | ota1 |
+| OTA1 CMFB phase margin | ≥ 60° | 84.9° | 79.6°, 82.0° at trim | 87.5°, 87.3° at trim | ota1 |
+| OTA2 DC gain | ≥ 60 dB | 67.1 dB | 67.4 dB, 68.5 dB at trim | 65.8 dB, 65.2 dB at trim | ota2 |
+| OTA2 phase margin | ≥ 60° | 89.9° | 90.7°, 91.1° at trim | 89.6°, 89.3° at trim | ota2 |
+| OTA2 CMFB phase margin | ≥ 60° | 85.3° | 76.4°, 77.2° at trim | 86.0°, 85.4° at trim | ota2 |
+| Bias start-up, t95 from ramp start | ≤ 12 µs | 6.94 µs | 8.57 µs, 8.64 µs at trim | 6.65 µs, 6.71 µs at trim | startup |
+| OTA1 tail after trim at 27 °C | ±6 % | -0.75 % (code 3) | +3.77 % (code 5) | -2.06 % (code 1) | trim |
+| Settling to 0.05 % at -40 and 85 °C | ≤ 40 ns, extracted | | 25.0, 26.7 ns; 21.5 ns worst at trim | | settle |
+
+The settle row is specified on the extracted core; until the core is drawn it is judged on the
+schematic and stays on `signoff/pending`. The rows of the model, the logic bench and the logic
+flow have no bench yet and are on `signoff/pending` as well.
 
 ## Use
 
