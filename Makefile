@@ -4,7 +4,7 @@ CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIG = signoff/kokmod.toml
 CORNERS = tt_27C_1v80 ss_m40C_1v62 ff_85C_1v98
 
-.PHONY: all logic test dc signoff switch comparator blocks
+.PHONY: all logic test dc signoff switch comparator blocks plots
 
 all: logic
 
@@ -40,3 +40,9 @@ blocks: logic
 	for corner in $(CORNERS); do \
 	  for bench in ota1 ota2 startup settle; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
 	done
+
+# PLOTS, FROM THE DC RUN OF THE LAST WHOLE SIGN-OFF
+DC_RUN = build/signoff/kokmod/spec/dc/tt_27C_1v80_dcin_0.6
+
+plots:
+	python3 -m kokmod.plots $(DC_RUN) 0.6 "kokmod dc run, tt_27C_1v80, dcin = +0.6 FS, schematic (signoff run)" doc/plots/dc_tt_plus06.png

@@ -65,6 +65,12 @@ runs the production trim itself first.
 | OTA1 tail after trim at 27 °C | ±6 % | -0.75 % (code 3) | +3.77 % (code 5) | -2.06 % (code 1) | trim |
 | Settling to 0.05 % at -40 and 85 °C | ≤ 40 ns, extracted | | 25.0, 26.7 ns; 21.5 ns worst at trim | | settle |
 
+![dc run at typical](doc/plots/dc_tt_plus06.png)
+
+The plot shows the dc run at tt and +0.6 FS from the same sign-off run: the integrator outputs at
+the middle of each phase and the output code. It is made by `make plots` (kokmod/plots.py) from that
+run's folder.
+
 The settle row is specified on the extracted core; until the core is drawn it is judged on the
 schematic and stays on `signoff/pending`. The rows of the model, the logic bench and the logic
 flow have no bench yet and are on `signoff/pending` as well.
