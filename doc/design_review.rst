@@ -36,7 +36,8 @@ the case is on ``signoff/pending``.
      - serious
      - Offset sigma of at most 1/12 LSB at the comparator, ladder and kickback included, and a step of
        at least 50 mV at the comparators.
-     - comparator bench over mismatch samples; the sndr row comes with the model.
+     - comparator bench over mismatch samples; the sndr row comes with the model. The first-cut
+       comparators miss the budget (sigma 29 mV at tt) and are on ``signoff/pending``.
    * - R4
      - The settling budget assumed one pole. At a feedback factor of 0.6 and 60 degrees, 0.05 % takes
        46 ns at 60 MHz.
@@ -48,7 +49,8 @@ the case is on ``signoff/pending``.
      - Nine DC runs of 12 CPU minutes and faults aimed at the DC rows push CI to 55 to 95 minutes.
      - serious
      - Each DC run within 6 CPU minutes at the slow corner, and planted faults aimed at short rows.
-     - CPU time of the DC run and the CI wall time in ``doc/design_notes.md``.
+     - CPU time of the DC run and the CI wall time in ``doc/design_notes.md``. The first cut takes
+       33 to 36 CPU minutes a run and is on ``signoff/pending``.
    * - R6
      - A second DAC of 21 fF gives b2 = 0.420, which moves the poles to 0.279 +- 0.460j.
      - minor
@@ -80,7 +82,8 @@ the case is on ``signoff/pending``.
      - serious
      - Every PMOS plus NMOS gate-source stack runs in weak inversion with short PMOS devices and stays
        within 1.5 V at that corner. The latch decision time is budgeted at the slow corner.
-     - startup row at ss_m40C_1v62 and the lowest working supply it prints; comparator bench decision time.
+     - startup row at ss_m40C_1v62 and the lowest working supply it prints; comparator bench decision
+       time, 2.10 ns at ss against 2 ns, on ``signoff/pending``.
    * - S1
      - The trim sweep read the OTA1 tail current from an internal branch, which a production tester
        cannot reach, so parts would ship untrimmed.
