@@ -46,15 +46,15 @@ and dn1..4 inside kokmod are the output, and the benches read them there.
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet) in a whole `signoff run` of this
-revision's circuits. The block benches run at trim code 3; the rows marked "at trim" repeat them at
+Every figure is from the schematic (no layout is drawn yet), from the whole `signoff run` that
+`.ci/run` made on a clean clone of this revision's circuits. The block benches run at trim code 3; the rows marked "at trim" repeat them at
 the code that the production trim selects for that process corner (5 at ss, 1 at ff). The dc bench
 runs the production trim itself first.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ff_85C_1v98 | Bench |
 |---|---|---|---|---|---|
-| DC error at -0.6, 0, +0.6 FS | ≤ 1 % FS | 0.16, 0.00, 0.35 % | | | dc |
-| Supply power while converting | ≤ 3.6 mW at tt | 1.07 mW | | | dc |
+| DC error at -0.6, 0, +0.6 FS | ≤ 1 % FS | -0.16, 0.00, +0.35 % (code 3) | -0.45, 0.00, +0.64 % (code 5) | +0.14, 0.00, -0.04 % (code 1) | dc |
+| Supply power while converting | ≤ 3.6 mW at tt | 1.07 mW | 0.83 mW | 1.39 mW | dc |
 | OTA1 DC gain | ≥ 60 dB | 68.6 dB | 69.5 dB, 70.4 dB at trim | 67.0 dB, 66.4 dB at trim | ota1 |
 | OTA1 phase margin | ≥ 60° | 82.5° | 83.3°, 83.8° at trim | 81.1°, 80.7° at trim | ota1 |
 | OTA1 CMFB phase margin | ≥ 60° | 84.9° | 79.6°, 82.0° at trim | 87.5°, 87.3° at trim | ota1 |
@@ -67,7 +67,7 @@ runs the production trim itself first.
 
 ![dc run at typical](doc/plots/dc_tt_plus06.png)
 
-The plot shows the dc run at tt and +0.6 FS from the same sign-off run: the integrator outputs at
+The plot shows the dc run at tt and +0.6 FS from the first whole sign-off run of the same circuits: the integrator outputs at
 the middle of each phase and the output code. It is made by `make plots` (kokmod/plots.py) from that
 run's folder.
 

@@ -69,8 +69,12 @@ Measured on this machine with ngspice 45, one thread per run:
 - The way to the budget is fewer devices in the loop (one comparator per threshold with an input
   multiplexer, drivers merged into the switch gates) and is left for the next revision. It is listed
   in `signoff/pending`.
-- The nine dc runs take two rounds on eight cores, about 70 minutes of wall time, so CI is over its
-  30-minute aim. The CI wall time is recorded below.
+- The nine dc runs take two rounds on eight cores. In the `.ci/run` on a clean clone, the dc command
+  took 34.4 to 36.2 CPU minutes at tt and 34.2 to 37.3 at ss (its own figure `cpu_min`, which
+  includes the production trim sweep of about half a minute), and 30.4 to 33.5 at ff.
+- CI wall time on a clean clone: 65 minutes for the whole `.ci/run`, of which the sign-off took
+  3902 s, and 360 CPU minutes. That is within the 120-minute limit and over the 30-minute aim, for
+  the reason above.
 
 ## Review benches
 
