@@ -50,7 +50,7 @@ the case is on ``signoff/pending``.
      - serious
      - Each DC run within 6 CPU minutes at the slow corner, and planted faults aimed at short rows.
      - CPU time of the DC run and the CI wall time in ``doc/design_notes.md``. The first cut takes
-       33 to 36 CPU minutes a run and is on ``signoff/pending``.
+       34 to 37 CPU minutes a run and is on ``signoff/pending``.
    * - R6
      - A second DAC of 21 fF gives b2 = 0.420, which moves the poles to 0.279 +- 0.460j.
      - minor
