@@ -61,8 +61,6 @@ if ifinal < 2e-6
   echo "Error: the operating point is not the conducting state (ib1 = $&ifinal A)"
   quit 1
 end
-let thr = 0.95*ifinal
-set thr = "$&thr"
 set ifin = "$&ifinal"
 let vfull = @vsup[dc]
 set vfull = "$&vfull"

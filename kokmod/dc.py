@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kokmod import trim
+from kokmod import measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|no such vector|fatal error", re.I | re.M)
@@ -64,12 +64,15 @@ def average_power_mw(time, current, vdd, start, stop):
 
 
 def read_table(path):
-    lines = Path(path).read_text().splitlines()
-    names = lines[0].split()
-    data = np.loadtxt(lines[1:])
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise ValueError(f"{path}: table does not match its header")
+    names, data = measure.read_table(path)
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def table_codes(table, times, threshold):
+    """Codes of the dc bench's saved unit selects at the given times."""
+    ups = [table[f"v(xdut.up{j})"] for j in range(1, UNITS + 1)]
+    downs = [table[f"v(xdut.dn{j})"] for j in range(1, UNITS + 1)]
+    return decode_codes(table["time"], ups, downs, times, threshold)
 
 
 def write_deck(folder, header, netlist, trimcode=None):
@@ -106,10 +109,8 @@ def main():
         raise SystemExit("dc: ngspice failed")
     table = read_table(folder / "dc.dat")
     time = table["time"]
-    ups = [table[f"v(xdut.up{j})"] for j in range(1, UNITS + 1)]
-    downs = [table[f"v(xdut.dn{j})"] for j in range(1, UNITS + 1)]
     times = sample_times()
-    codes = decode_codes(time, ups, downs, times, vdd / 2)
+    codes = table_codes(table, times, vdd / 2)
     kept = codes[SETTLING_CODES:]
     power = average_power_mw(time, table["i(vsup)"], vdd, times[SETTLING_CODES] - 22.5e-9, times[-1] + 22.5e-9)
     np.savetxt(folder / "codes.txt", codes, fmt="%d")

@@ -17,8 +17,7 @@ def plot_dc_run(folder, dcin, title, output):
     table = dc.read_table(Path(folder) / "dc.dat")
     time = table["time"]
     times = dc.sample_times()
-    codes = dc.decode_codes(time, [table[f"v(xdut.up{j})"] for j in range(1, 5)],
-                            [table[f"v(xdut.dn{j})"] for j in range(1, 5)], times, 0.9)
+    codes = dc.table_codes(table, times, 0.9)
     v1 = table["v(xdut.v1p)"] - table["v(xdut.v1n)"]
     v2 = table["v(xdut.v2p)"] - table["v(xdut.v2n)"]
 

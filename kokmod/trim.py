@@ -31,6 +31,11 @@ def nearest_code(itest_ua):
     return min(CODES, key=lambda code: (abs(MIRROR * itest_ua[code] - TARGET_UA), code))
 
 
+def selected_code(rows):
+    """The tester's choice from sweep rows {code: (itest_ua, tail_ua)}, read at itest alone."""
+    return nearest_code({code: itest for code, (itest, _) in rows.items()})
+
+
 def error_pct(tail_ua):
     return 100.0 * (tail_ua - TARGET_UA) / TARGET_UA
 
@@ -127,7 +132,7 @@ def simulate(folder, name, text):
 def production_code(header, netlist, folder):
     """The code a tester selects for this process corner: the sweep at 27 C and 1.8 V, read at itest."""
     sweep = simulate(folder, "trim_production", sweep_deck(header, netlist, PRODUCTION_TEMP, production=True))
-    return nearest_code({code: itest for code, (itest, _) in sweep.get(PRODUCTION_TEMP, {}).items()})
+    return selected_code(sweep.get(PRODUCTION_TEMP, {}))
 
 
 def figures(sweep, drift, temp):
@@ -135,7 +140,7 @@ def figures(sweep, drift, temp):
     rows = sweep.get(temp)
     if rows is None:
         raise ValueError(f"no rows at {temp} C")
-    code = nearest_code({code: itest for code, (itest, _) in rows.items()})
+    code = selected_code(rows)
     tail = {code: tail for code, (_, tail) in rows.items()}
     result = {"error_pct": error_pct(tail[code]), "code": code, "untrimmed_pct": error_pct(tail[NOMINAL])}
     result |= {f"step_pct_{step}": value for step, value in steps_pct(tail).items()}
@@ -151,8 +156,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     sweep = simulate(folder, "trim_sweep", sweep_deck(header, netlist, temp))
-    rows = sweep.get(temp, {})
-    code = nearest_code({code: itest for code, (itest, _) in rows.items()})
+    code = selected_code(sweep.get(temp, {}))
     drift = simulate(folder, "trim_drift", drift_deck(header, netlist, code))
     for name, value in figures(sweep, drift, temp).items():
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.3f}")
