@@ -2,7 +2,7 @@
 
 * BIAS FROM IB
 xmpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ reference diode, 10 uA
-xmpt com ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 $ tail, 80 uA
+xmpt com ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 $ tail, 80 uA
 
 xmpb1 vbref ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ 5 uA
 xmnr vbref vbref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ sink replica, 1/13
@@ -21,14 +21,14 @@ xmi1 foldn inp com com sky130_fd_pr__pfet_01v8 w=32 l=0.2 ad=9.28 as=9.28 pd=64.
 xmi2 foldp inn com com sky130_fd_pr__pfet_01v8 w=32 l=0.2 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=1
 
 * FOLDED CASCODE
-xmps1 srcp ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5 $ 25 uA
-xmps2 srcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5
+xmps1 srcp ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5 mult=5 $ 25 uA
+xmps2 srcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5 mult=5
 xmpc1 outp vcp srcp vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=1
 xmpc2 outn vcp srcn vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=1
 xmnc1 outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=18 l=0.75 ad=5.22 as=5.22 pd=36.58 ps=36.58 m=1
 xmnc2 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=18 l=0.75 ad=5.22 as=5.22 pd=36.58 ps=36.58 m=1
-xmns1 foldp ctl vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=13 $ 65 uA, CMFB controlled
-xmns2 foldn ctl vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=13
+xmns1 foldp ctl vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=13 mult=13 $ 65 uA, CMFB controlled
+xmns2 foldn ctl vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=13 mult=13
 
 * CMFB SENSE
 xcsp outp ctl sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 m=1
