@@ -4,7 +4,7 @@ CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIG = signoff/kokmod.toml
 CORNERS = tt_27C_1v80 ss_m40C_1v62 ff_85C_1v98
 
-.PHONY: all logic test dc signoff switch comparator blocks plots
+.PHONY: all logic test dc signoff switch comparator blocks crossings plots
 
 all: logic
 
@@ -39,6 +39,18 @@ comparator:
 blocks: logic
 	for corner in $(CORNERS); do \
 	  for bench in ota1 ota2 startup settle; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
+	done
+
+# CROSSED CORNERS, EACH BLOCK'S SHORTEST BENCH, RESULTS RECORDED IN doc/design_notes.md
+CROSSINGS = ss_85C_1v62 ff_85C_1v62 ff_m40C_1v98 tt_m40C_1v98 ss_m40C_1v62_rclow ff_85C_1v98_rchigh
+
+crossings: logic
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in switch startup ota1 ota2 settle comparator trim; do \
+	    signoff sim sweeps/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	    echo "$$bench $$corner exit $$?"; \
+	  done; \
 	done
 
 # PLOTS, FROM THE DC RUN OF THE LAST WHOLE SIGN-OFF
