@@ -1,12 +1,13 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
 CELL_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/kokmod.toml
 CORNERS = tt_27C_1v80 ss_m40C_1v62 ff_85C_1v98
 
-.PHONY: all logic test dc signoff switch comparator blocks crossings plots
+.PHONY: all logic layout test dc signoff switch comparator blocks crossings plots
 
-all: logic
+all: logic layout
 
 # ENCODER TO KIT CELLS
 logic: build/logic/kokmod_logic.spice
@@ -18,6 +19,18 @@ build/logic/kokmod_logic.json: rtl/kokmod_logic.sv
 build/logic/kokmod_logic.spice: build/logic/kokmod_logic.json kokmod/netlist.py
 	python3 -m kokmod.netlist $< kokmod_logic $(CELL_SPICE) $@
 
+# FIRST INTEGRATOR LAYOUT
+# LVS reads the schematics without their estimated wire loads, which the drawn core replaces.
+layout: build/layout/kokmod_int1.gds build/lvs/kokmod_int1.spice
+
+build/layout/kokmod_int1.gds: layout/kokmod_int1.py
+	mkdir -p build/layout
+	$(PYTHON) layout/kokmod_int1.py $@
+
+build/lvs/kokmod_int1.spice: spice/kokmod_int1.spice spice/kokmod_ota1.spice spice/kokmod_bootsw.spice
+	mkdir -p build/lvs
+	grep -hv '^Cwire' $^ > $@
+
 # MAIN JOB AND TESTS
 dc: logic
 	signoff sim $(CONFIG) dc --corner tt_27C_1v80 --at dcin=-0.6,0,0.6
@@ -25,8 +38,9 @@ dc: logic
 test: logic
 	python3 -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	signoff run $(CONFIG)
+	signoff run signoff/kokmod_int1.toml
 
 # REVIEW BENCHES AND SWEEPS, RESULTS RECORDED IN doc/design_notes.md
 switch:
@@ -56,5 +70,6 @@ crossings: logic
 # PLOTS, FROM THE DC RUN OF THE LAST WHOLE SIGN-OFF
 DC_RUN = build/signoff/kokmod/spec/dc/tt_27C_1v80_dcin_0.6
 
-plots:
+plots: build/layout/kokmod_int1.gds
+	$(PYTHON) layout/render.py build/layout/kokmod_int1.gds doc/plots/kokmod_int1_layout.png
 	python3 -m kokmod.plots $(DC_RUN) 0.6 "kokmod dc run, tt_27C_1v80, dcin = +0.6 FS, schematic (signoff run)" doc/plots/dc_tt_plus06.png

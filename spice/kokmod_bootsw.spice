@@ -6,12 +6,17 @@ xinvp onb on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xinvn onb on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * BOOST CAPACITOR
-xcboost top bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 105 fF, ten times the gate node load
+xcboost top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 210 fF, against about 40 fF of drawn load on the boosted nodes
 xcharge top gate vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well on the boosted node
 xbotoff bot onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GATE DRIVE
-xgateon gate onb top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pass device's gate follows the bottom plate while on, so it never sees more than vdd
+* against the boosted node. It is held at vdd while off, which keeps the device off.
+xgateon gate pass top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpassoff pass on vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpasskick pass on bot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ starts the boost from the grounded plate
+xpasson pass gate bot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lets the pass gate follow inputs above vdd less a threshold
 xboton bot gate in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ self-boosted
 xgatecas gate vdd gatex vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeps vdd+vin off the pull-down
 xgateoff gatex onb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
