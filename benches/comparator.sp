@@ -1,4 +1,4 @@
-kokmod_quantizer comparator offsets, full scale and decision time
+kokmod_quantizer thresholds from the latch decisions, decision time and current
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
@@ -9,26 +9,31 @@ rcm vcms vcm 10
 vrn vrns 0 0.1
 rrn vrns vrefn 10
 
-* OTA2 OUTPUTS, ONE DIFFERENTIAL LEVEL A PHASE
+* OTA2 OUTPUTS
+* A slow ramp for the coarse search, and one differential level a phase for the fine one.
+* Each level changes as the next phase starts, as v2 does in the loop, so it never moves under
+* a decision that is still resolving.
+.param ramp=0 span=0.6 periods=40
 .param s0=0 s1=0 s2=0 s3=0 s4=0 s5=0 s6=0 s7=0 s8=0 s9=0 s10=0 s11=0 s12=0 s13=0 s14=0 s15=0 s16=0 s17=0
-vsig sig 0 pwl(0 {s0}
-+ 48n {s0} 49n {s1}
-+ 98n {s1} 99n {s2}
-+ 148n {s2} 149n {s3}
-+ 198n {s3} 199n {s4}
-+ 248n {s4} 249n {s5}
-+ 298n {s5} 299n {s6}
-+ 348n {s6} 349n {s7}
-+ 398n {s7} 399n {s8}
-+ 448n {s8} 449n {s9}
-+ 498n {s9} 499n {s10}
-+ 548n {s10} 549n {s11}
-+ 598n {s11} 599n {s12}
-+ 648n {s12} 649n {s13}
-+ 698n {s13} 699n {s14}
-+ 748n {s14} 749n {s15}
-+ 798n {s15} 799n {s16}
-+ 848n {s16} 849n {s17}
+vramp swing 0 pwl(0 {-span*ramp} 200n {-span*ramp} {200n + periods*100n} {span*ramp})
+vsig sig swing pwl(0 {s0}
++ 50n {s0} 50.5n {s1}
++ 100n {s1} 100.5n {s2}
++ 150n {s2} 150.5n {s3}
++ 200n {s3} 200.5n {s4}
++ 250n {s4} 250.5n {s5}
++ 300n {s5} 300.5n {s6}
++ 350n {s6} 350.5n {s7}
++ 400n {s7} 400.5n {s8}
++ 450n {s8} 450.5n {s9}
++ 500n {s9} 500.5n {s10}
++ 550n {s10} 550.5n {s11}
++ 600n {s11} 600.5n {s12}
++ 650n {s12} 650.5n {s13}
++ 700n {s13} 700.5n {s14}
++ 750n {s14} 750.5n {s15}
++ 800n {s15} 800.5n {s16}
++ 850n {s16} 850.5n {s17}
 + )
 bp v2ps 0 v = {vdd/2} + 0.5*v(sig)
 bn v2ns 0 v = {vdd/2} - 0.5*v(sig)
@@ -97,282 +102,149 @@ cload8 t8 0 5f
 .option method=gear
 
 .control
-* Slot k holds one input level for 50 ns. Even slots are read through network A
-* at the end of c1 and odd slots through network B at the end of c2. Slots 0 and 1
-* only warm up the networks.
+* Every test writes one row to comparator_search.dat: round, network (0 for A, 1 for B),
+* comparator, differential v2 level, final decision of the set-reset latch, and the bus
+* voltage just before the strobe. Round 0 is the coarse ramp, rounds 1 to 6 halve each bracket.
+* kokmod/comparator.py turns the rows into thresholds and checks them.
 setplot const
-let vq = 0.16
-let zero = unitvec(16)*0
-let slope = unitvec(16)*0
-let level = unitvec(112)*0
-let sd = unitvec(18)*0
-let trip = unitvec(4)*0
-let tripv = unitvec(4)*0
-let tap = unitvec(4)*0
-let failed = 0
-let decision = 0
-let quant_ua = 0
-save v(vdda) v(c1) v(c2) v(t5) v(xdut.spa) v(xdut.sna) v(xdut.spb) v(xdut.snb) v(xdut.r1p)
-save v(xdut.r1n) v(xdut.r3p) v(xdut.r3n) v(xdut.r5p) v(xdut.r5n) v(xdut.r7p) v(xdut.r7n) v(xdut.opa1)
-save v(xdut.ona1) v(xdut.opb1) v(xdut.onb1) v(xdut.opa2) v(xdut.ona2) v(xdut.opb2) v(xdut.onb2)
-save v(xdut.opa3) v(xdut.ona3) v(xdut.opb3) v(xdut.onb3) v(xdut.opa4) v(xdut.ona4) v(xdut.opb4)
-save v(xdut.onb4) v(xdut.opa5) v(xdut.ona5) v(xdut.opb5) v(xdut.onb5) v(xdut.opa6) v(xdut.ona6)
-save v(xdut.opb6) v(xdut.onb6) v(xdut.opa7) v(xdut.ona7) v(xdut.opb7) v(xdut.onb7) v(xdut.opa8)
-save v(xdut.ona8) v(xdut.opb8) v(xdut.onb8) i(vdda)
+let ladder_step = 0.5/22
+let span = 0.6
+let periods = 40
+let rounds = 6
+let lo = unitvec(16)*0 - span - 0.01
+let hi = unitvec(16)*0 + span + 0.01
+let found = unitvec(16)*0
+let gain = unitvec(2)*0
+let half = 0
+echo "round network comparator level decision bus" > comparator_search.dat
+echo "ladder_step $&ladder_step" > comparator_setup.dat
+echo "periods $&periods" >> comparator_setup.dat
+echo "rounds $&rounds" >> comparator_setup.dat
+save v(vdda) v(c1) v(c2) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(xdut.qp) v(xdut.qn) i(vdda)
 
-* OFFSETS WITH THE LADDER COLLAPSED ONTO VCM
-* Every comparator then sits at its own zero, so one run of seven input levels
-* serves all sixteen. Each trip is interpolated from the early latch imbalance.
-let k = 0
-while k < 18
-  let s = 0
-  if k > 3
-    let s = (floor((k - 4)/2) - 3)*0.02
-  end
-  alterparam s$&k = $&s
-  let k = k + 1
-end
+* COARSE RAMP
+* Network A samples at the fall of c1e (44 ns into each period) and B at the fall of c2e.
+alterparam ramp = 1
 reset
-alter vrp dc = 0.35
-alter vrn dc = 0.35
-tran 0.5n 900n
-let sda = v(xdut.spa) - v(xdut.sna)
-let sdb = v(xdut.spb) - v(xdut.snb)
-let k = 4
-while k < 18
-  let at = 50e-9*k + 44.8e-9
-  if k - 2*floor(k/2) = 0
-    meas tran sdk find sda at=$&at
-  else
-    meas tran sdk find sdb at=$&at
-  end
-  let const.sd[k] = sdk
-  let k = k + 1
-end
-let c = 1
-while c < 9
+let stop = (periods + 3)*100e-9
+tran 0.5n $&stop 0 5n
+let const.half = v(vdda)[0]/2
+let sxy = unitvec(2)*0
+let sxx = unitvec(2)*0
+let m = 0
+while m < periods
   let n = 0
-  foreach net a b
-    let cm = (v(xdut.op$net$&c) + v(xdut.on$net$&c))/2
-    let dm = v(xdut.op$net$&c) - v(xdut.on$net$&c)
-    let p = 0
-    while p < 7
-      let k = 4 + 2*p + n
-      let from = 50e-9*k + 44.8e-9
-      let tc = 0
-      meas tran tc when cm=0.2 rise=1 td=$&from
-      if tc < from
-        let const.failed = const.failed + 1
+  while n < 2
+    let sampled = 100e-9*(m + 2) + 44e-9 + 50e-9*n
+    let level = -span + 2*span*(sampled - 200e-9)/(periods*100e-9)
+    let strobe = sampled + 0.8e-9
+    let read = sampled + 36e-9
+    let at = mean(time lt strobe)*length(time)
+    let bus = v(xdut.qp)[at] - v(xdut.qn)[at]
+    let sxy[n] = sxy[n] + level*bus
+    let sxx[n] = sxx[n] + level*level
+    let at = mean(time lt read)*length(time)
+    let i = 1
+    while i < 9
+      let d = v(t$&i)[at] gt half
+      let j = 2*(i - 1) + n
+      if d
+        if found[j] = 0
+          let const.hi[j] = level
+          let const.found[j] = 1
+        end
+      else
+        let const.lo[j] = level
       end
-      meas tran dmk find dm at=$&tc
-      let index = 14*(c - 1) + 7*n + p
-      let const.level[index] = dmk
-      let p = p + 1
+      echo "0 $&n $&i $&level $&d $&bus" >> comparator_search.dat
+      let i = i + 1
     end
     let n = n + 1
   end
-  let c = c + 1
+  let m = m + 1
 end
+let const.gain = sxy/sxx
+set wr_singlescale
+set wr_vecnames
+wrdata comparator_current.dat i(vdda)
 destroy all
 
-* ZERO CROSSINGS
-let sxy = 0
-let sxx = 0
-let k = 4
-while k < 18
-  let s = (floor((k - 4)/2) - 3)*0.02
-  let sxy = sxy + s*sd[k]
-  let sxx = sxx + s*s
-  let k = k + 1
-end
-let gain = sxy/sxx
+* BISECTION
+* Slot 2 + 2(i - 1) tests comparator i on network A and the next slot tests it on B.
+* Each bracket of the ramp is widened by half its width on each side, because a static
+* level can trip a few mV away from the ramp. The post-processing fails any threshold that
+* the search leaves open.
+alterparam ramp = 0
 let j = 0
 while j < 16
-  let n = j - 2*floor(j/2)
-  let p = 0
-  let q = 5
-  while p < 6
-    let a = level[7*j + p]
-    let b = level[7*j + p + 1]
-    if a <= 0
-      if b > 0
-        let q = p
-      end
-    end
-    let p = p + 1
-  end
-  if level[7*j] > 0
-    let q = 0
-  end
-  let a = level[7*j + q]
-  let b = level[7*j + q + 1]
-  let sa = sd[4 + 2*q + n]
-  let sb = sd[6 + 2*q + n]
-  let slope[j] = (b - a)/(sb - sa)
-  let zero[j] = sa - a/slope[j]
+  let width = abs(hi[j] - lo[j])
+  let const.lo[j] = lo[j] - width/2
+  let const.hi[j] = hi[j] + width/2
   let j = j + 1
 end
-
-* FULL SCALE WITH THE LADDER IN PLACE
-* Comparators 8 and 1 are read on both networks, 8 mV below and above their
-* expected trips.
-let target = unitvec(4)*0
-let target[0] = 7/8*vq + zero[14]
-let target[1] = -7/8*vq + zero[1]
-let target[2] = -7/8*vq + zero[0]
-let target[3] = 7/8*vq + zero[15]
-let k = 0
-while k < 4
-  alterparam s$&k = 0
-  let k = k + 1
+let r = 1
+while r <= rounds
+  let j = 0
+  while j < 16
+    let mid = (lo[j] + hi[j])/2
+    let k = j + 2
+    alterparam s$&k = $&mid
+    let j = j + 1
+  end
+  reset
+  tran 0.5n 950n 0 5n
+  let j = 0
+  while j < 16
+    let i = floor(j/2) + 1
+    let n = j - 2*floor(j/2)
+    let k = j + 2
+    let mid = (lo[j] + hi[j])/2
+    let strobe = 50e-9*k + 44.8e-9
+    let read = 50e-9*(k + 1) + 30e-9
+    let at = mean(time lt strobe)*length(time)
+    let bus = v(xdut.qp)[at] - v(xdut.qn)[at]
+    let at = mean(time lt read)*length(time)
+    let d = v(t$&i)[at] gt half
+    if d
+      let const.hi[j] = mid
+    else
+      let const.lo[j] = mid
+    end
+    echo "$&r $&n $&i $&mid $&d $&bus" >> comparator_search.dat
+    let j = j + 1
+  end
+  destroy all
+  let r = r + 1
 end
-while k < 12
-  let u = k - 4 - 4*floor((k - 4)/4)
-  let s = (target[u] + 0.008*(2*floor((k - 4)/4) - 1))/gain
-  alterparam s$&k = $&s
-  let k = k + 1
-end
-reset
-tran 0.5n 600n
-meas tran idd avg i(vdda) from=200n to=600n
-let const.quant_ua = -idd*1e6
-meas tran tapp find v(xdut.r1p) at=244n
-meas tran tapn find v(xdut.r1n) at=244n
-let const.tap[0] = tapp - tapn - const.vq*1/8
-meas tran tapp find v(xdut.r3p) at=244n
-meas tran tapn find v(xdut.r3n) at=244n
-let const.tap[1] = tapp - tapn - const.vq*3/8
-meas tran tapp find v(xdut.r5p) at=244n
-meas tran tapn find v(xdut.r5n) at=244n
-let const.tap[2] = tapp - tapn - const.vq*5/8
-meas tran tapp find v(xdut.r7p) at=244n
-meas tran tapn find v(xdut.r7n) at=244n
-let const.tap[3] = tapp - tapn - const.vq*7/8
-let sda = v(xdut.spa) - v(xdut.sna)
-let sdb = v(xdut.spb) - v(xdut.snb)
-
-meas tran sdlo find sda at=244.8n
-meas tran sdhi find sda at=444.8n
-let cm = (v(xdut.opa8) + v(xdut.ona8))/2
-let dm = v(xdut.opa8) - v(xdut.ona8)
-let tc = 0
-meas tran tc when cm=0.2 rise=1 td=244.8n
-meas tran mlo find dm at=$&tc
-let tc = 0
-meas tran tc when cm=0.2 rise=1 td=444.8n
-meas tran mhi find dm at=$&tc
-let const.trip[0] = sdlo - mlo*(sdhi - sdlo)/(mhi - mlo)
-let const.tripv[0] = const.trip[0]/const.gain
-
-meas tran sdlo find sdb at=294.8n
-meas tran sdhi find sdb at=494.8n
-let cm = (v(xdut.opb1) + v(xdut.onb1))/2
-let dm = v(xdut.opb1) - v(xdut.onb1)
-let tc = 0
-meas tran tc when cm=0.2 rise=1 td=294.8n
-meas tran mlo find dm at=$&tc
-let tc = 0
-meas tran tc when cm=0.2 rise=1 td=494.8n
-meas tran mhi find dm at=$&tc
-let const.trip[1] = sdlo - mlo*(sdhi - sdlo)/(mhi - mlo)
-let const.tripv[1] = const.trip[1]/const.gain
-
-meas tran sdlo find sda at=344.8n
-meas tran sdhi find sda at=544.8n
-let cm = (v(xdut.opa1) + v(xdut.ona1))/2
-let dm = v(xdut.opa1) - v(xdut.ona1)
-let tc = 0
-meas tran tc when cm=0.2 rise=1 td=344.8n
-meas tran mlo find dm at=$&tc
-let tc = 0
-meas tran tc when cm=0.2 rise=1 td=544.8n
-meas tran mhi find dm at=$&tc
-let const.trip[2] = sdlo - mlo*(sdhi - sdlo)/(mhi - mlo)
-let const.tripv[2] = const.trip[2]/const.gain
-
-meas tran sdlo find sdb at=394.8n
-meas tran sdhi find sdb at=594.8n
-let cm = (v(xdut.opb8) + v(xdut.onb8))/2
-let dm = v(xdut.opb8) - v(xdut.onb8)
-let tc = 0
-meas tran tc when cm=0.2 rise=1 td=394.8n
-meas tran mlo find dm at=$&tc
-let tc = 0
-meas tran tc when cm=0.2 rise=1 td=594.8n
-meas tran mhi find dm at=$&tc
-let const.trip[3] = sdlo - mlo*(sdhi - sdlo)/(mhi - mlo)
-let const.tripv[3] = const.trip[3]/const.gain
-destroy all
 
 * DECISION FOR 1 MV ON COMPARATOR 5
-* The time runs from the phase edge to the first latch output at half supply,
-* which holds for either sign of the residual trip error. The set-reset delay
-* is taken from the large-input slots and added.
+* t5 is driven across by 1 mV at the comparator input in each direction on each network,
+* after a large input of the other sign: B rises at 195 ns and falls at 295 ns, A rises at
+* 345 ns and falls at 445 ns.
+let over = unitvec(2)*0
+let over[0] = 0.001/gain[0]
+let over[1] = 0.001/gain[1]
+let thr_a = (lo[8] + hi[8])/2
+let thr_b = (lo[9] + hi[9])/2
+let levels = unitvec(18)*0
+let levels[2] = -0.4
+let levels[3] = thr_b + over[1]
+let levels[4] = 0.4
+let levels[5] = thr_b - over[1]
+let levels[6] = thr_a + over[0]
+let levels[7] = 0.4
+let levels[8] = thr_a - over[0]
+let levels[9] = -0.4
 let k = 0
-while k < 4
-  alterparam s$&k = 0
+while k < 18
+  let level = levels[k]
+  alterparam s$&k = $&level
   let k = k + 1
 end
-alterparam s4 = -0.6
-alterparam s5 = 0.6
-let s = (zero[8] + 0.001)/gain
-alterparam s6 = $&s
-let s = (zero[9] - 0.001)/gain
-alterparam s7 = $&s
 reset
-alter vrp dc = 0.35
-alter vrn dc = 0.35
-tran 0.5n 400n
-meas tran level find v(vdda) at=1n
-let half = level/2
-let da = abs(v(xdut.opa5) - v(xdut.ona5))
-let db = abs(v(xdut.opb5) - v(xdut.onb5))
-let ta = 0
-let tb = 0
-let tq = 0
-let tl = 0
-meas tran tb when db=$&half rise=1 td=290n
-meas tran tl when v(t5)=$&half rise=1 td=290n
-meas tran ta trig v(c1) val=$&half fall=1 td=340n targ da val=$&half rise=1 td=340n
-meas tran tq trig v(c2) val=$&half fall=1 td=390n targ db val=$&half rise=1 td=390n
-let const.decision = 1e9*(max(ta, tq) + tl - tb)
-if min(ta, tq) <= 0
-  let const.failed = const.failed + 1
-end
-if tl <= tb
-  let const.failed = const.failed + 1
-end
+tran 0.5n 500n 0 5n
+wrdata comparator_decision.dat v(c1) v(c2) v(t5)
 destroy all
-
-* FIGURES
-let worst = 0
-let i = 1
-while i < 9
-  let m = abs(2*i - 9)
-  let m = (m - 1)/2
-  let sign = (2*i - 9)/abs(2*i - 9)
-  let a = 1e3*(zero[2*i - 2] + sign*tap[m])
-  let b = 1e3*(zero[2*i - 1] + sign*tap[m])
-  echo "offset_mv_$&i = $&a"
-  echo "offset_b_mv_$&i = $&b"
-  if abs(a) > worst
-    let worst = abs(a)
-  end
-  if abs(b) > worst
-    let worst = abs(b)
-  end
-  let i = i + 1
-end
-let vqm = 1e3*(trip[0] - trip[2] + trip[3] - trip[1])/2/(7/4)
-let c2m = 0.8*(7/4)*2/(tripv[0] - tripv[2] + tripv[3] - tripv[1])
-echo "offset_max_mv = $&worst"
-echo "vq_mv = $&vqm"
-echo "c2_eff = $&c2m"
-echo "gain_sd = $&gain"
-echo "decision_ns = $&decision"
-echo "quant_ua = $&quant_ua"
-echo "failed_measures = $&failed"
 .endc
 
 .end
-

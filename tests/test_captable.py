@@ -49,3 +49,28 @@ def test_root_error_picks_the_worst_in_both_orders():
     assert captable.root_error([0.0, 1.0], [0.1, 1.3]) == pytest.approx(0.3)
     assert captable.root_error([1.0, 0.0], [1.3, 0.1]) == pytest.approx(0.3)
     assert np.isclose(captable.root_error([1j], [1j]), 0.0)
+
+
+def test_quantizer_gain_known_answer():
+    counts = dict(captable.COUNTS, cv=30, cb3=5)
+    unit = captable.unit_farads()
+    # 30 units against 30 + 20 units and a parasitic of 10 units: 30 / 60
+    assert captable.bus_gain(counts, parasitic=10 * unit) == pytest.approx(0.5)
+    assert captable.bus_gain(counts, parasitic=0.0) == pytest.approx(0.6)
+    assert captable.quantizer_gain(counts, parasitic=10 * unit, scale=0.8) == pytest.approx(0.4)
+
+
+def test_quantizer_gain_follows_the_mim_corner_against_a_fixed_parasitic():
+    high, nominal, low = (captable.quantizer_gain(corner=corner) for corner in ("high", "nominal", "low"))
+    assert high > nominal > low
+
+
+def test_measured_parasitic_sets_c2_and_b3():
+    # c2 is FS Cv / (Ctot Vq), so doubling the parasitic lowers both c2 and b3 by the same ratio
+    base = captable.coefficients()
+    heavy = captable.coefficients(parasitic=2 * captable.SUM_PARASITIC_F)
+    ratio = heavy["c2"] / base["c2"]
+    assert ratio < 1
+    assert heavy["b3"] / base["b3"] == pytest.approx(ratio)
+    # c2 is the quantizer gain times full scale over the ladder's Vq
+    assert base["c2"] == pytest.approx(0.8 * captable.quantizer_gain() / (4 * captable.LADDER_STEP_V), rel=1e-9)
