@@ -23,7 +23,7 @@ rt0 t0s trim0 1k
 rt1 t1s trim1 1k
 rt2 t2s trim2 1k
 xbias vddb 0 trim0 trim1 trim2 ib1 ib2 vcmo kokmod_bias
-.nodeset v(xbias.vn)=0.55 v(xbias.pg)={vdd-0.7} v(xbias.vc)={vdd-1.2} v(xbias.vcn)=0.75 v(xbias.sg)={vdd} v(xbias.st)=0
+.nodeset v(xbias.vn)=0.55 v(xbias.pg)={vdd-0.7} v(xbias.vc)={vdd-1.2} v(xbias.vcn)=0.75 v(xbias.sx)=0
 vib ib2 ib 0
 xload ib1 ib1 vddb vddb sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -110,6 +110,12 @@ let ctl_v = v(xdut.ctl)
 echo "idd_ua = $&idd_ua"
 echo "outcm_v = $&outcm_v"
 echo "ctl_v = $&ctl_v"
+
+* INPUT OFFSET
+* With vdiff at zero the holders close a unity-gain loop at DC, so the input difference
+* that balances the outputs is the offset, referred to inp minus inn.
+let offset_mv = 1000*(v(inp) - v(inn))
+echo "offset_mv = $&offset_mv"
 
 * OUTPUT RANGE
 * The range is the largest excursion per side around the common mode over which

@@ -44,8 +44,8 @@ xota2 inp2 inn2 outp2 outn2 ib2o vcmo c1 0 0 c2b vdda 0 kokmod_ota2
 cl2p outp2 0 300f
 cl2n outn2 0 300f
 
-.nodeset v(xdut.vn)=0.55 v(xdut.pg)={vdd-0.7} v(xdut.vc)={vdd-1.2} v(xdut.vcn)=0.75 v(xdut.sg)={vdd} v(xdut.st)=0
-.save i(vib1) i(vbias) v(vdda) v(vddb) v(xdut.pg) v(xdut.vn) v(ib1o)
+.nodeset v(xdut.vn)=0.55 v(xdut.pg)={vdd-0.7} v(xdut.vc)={vdd-1.2} v(xdut.vcn)=0.75 v(xdut.sx)=0
+.save i(vib1) i(vbias) v(vdda) v(vddb) v(xdut.pg) v(xdut.vn) v(xdut.sx) v(ib1o)
 
 .control
 set noaskquit
@@ -57,6 +57,12 @@ let stack_v = v(vddb) - v(xdut.pg) + v(xdut.vn)
 let outstack_v = v(vddb) - v(ib1o) + v(xdut.vn)
 echo "stack_v = $&stack_v"
 echo "outstack_v = $&outstack_v"
+
+* KICK LEFT ON IN THE CONDUCTING STATE
+let kick_na = 1e9*(@m.xdut.xmsg.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmsc.msky130_fd_pr__nfet_01v8[id])
+let sx_v = v(xdut.sx)
+echo "kick_na = $&kick_na"
+echo "sx_v = $&sx_v"
 if ifinal < 2e-6
   echo "Error: the operating point is not the conducting state (ib1 = $&ifinal A)"
   quit 1

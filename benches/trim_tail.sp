@@ -32,4 +32,4 @@ con outn 0 300f
 * TESTER SOURCE ON THE ITEST PIN
 vtest itest 0 {vforce}
 
-.nodeset v(xbias.vn)=0.55 v(xbias.pg)={vtrim-0.7} v(xbias.vc)={vtrim-1.2} v(xbias.vcn)=0.75 v(xbias.sg)={vtrim} v(xbias.st)=0
+.nodeset v(xbias.vn)=0.55 v(xbias.pg)={vtrim-0.7} v(xbias.vc)={vtrim-1.2} v(xbias.vcn)=0.75 v(xbias.sx)=0

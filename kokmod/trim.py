@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 TARGET_UA = 200.0
-MIRROR = 20
+MIRROR = 10                     # itest is a two-unit copy of the twenty-unit tail
 CODES = tuple(range(8))
 NOMINAL = 3
 FORCE_V = 0.3

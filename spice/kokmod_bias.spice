@@ -35,14 +35,12 @@ xmnr vcn vcn x6 vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps
 xrnc x6 vss vss sky130_fd_pr__res_high_po w=0.35 l=40 $ source headroom for the cascoded mirrors
 
 * START-UP
-xmsp a7 pg vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 ad=116 as=116 pd=800.6 ps=800.6 $ senses the core current
-xmspc sg vc a7 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches mc3
-xmsn1 sg vdd sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long bleed, far weaker than the sensed current
-xmsn2 sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second half of the bleed
-xmsip st sg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ start-up inverter, minimum size
-xmsin st sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up inverter, minimum size
-xmsg pg st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick, pulls the PMOS gates low while the core is off
-xmsc vc st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick on the cascode line
+* The resistor lifts sx only while the core is off. Once the core conducts, its own copy holds sx
+* near vss at every corner, so both kick devices sit at zero gate drive.
+xrsu vdd sx vss sky130_fd_pr__res_high_po w=0.35 l=540 $ about 500 kohm, 4 uA at most
+xmsn sx vn vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=2 mult=2 $ two core units, 10 uA against the resistor
+xmsg pg sx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick, pulls the PMOS gates low while the core is off
+xmsc vc sx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick on the cascode line
 
 * OUTPUTS
 xmo1 y1 vn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6 $ twice the core current, 10 uA to OTA1

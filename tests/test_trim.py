@@ -6,8 +6,8 @@ from kokmod import trim
 
 CASES = Path(__file__).parent / "cases"
 
-# 7.5 uA at code 0, 9 % steps: 20 x itest is 150.0, 163.5, ... 274.2 uA
-GEOMETRIC = {code: 7.5 * 1.09 ** code for code in trim.CODES}
+# 15 uA at code 0, 9 % steps: 10 x itest is 150.0, 163.5, ... 274.2 uA
+GEOMETRIC = {code: 15.0 * 1.09 ** code for code in trim.CODES}
 
 
 def table(itest, tail):
@@ -21,14 +21,14 @@ def test_nearest_code_known_answer():
 
 
 def test_nearest_code_uses_the_mirror_ratio():
-    # 10 uA at code 5 is the target only through the 1/20 mirror; 200 uA read as is would pick code 0
-    itest = {code: 10.0 * 1.09 ** (code - 5) for code in trim.CODES}
+    # 20 uA at code 5 is the target only through the 1/10 mirror; a 1/20 ratio would pick code 0
+    itest = {code: 20.0 * 1.09 ** (code - 5) for code in trim.CODES}
     assert trim.nearest_code(itest) == 5
 
 
 @pytest.mark.parametrize("order", ["rising", "falling"])
 def test_nearest_code_in_both_orders(order):
-    values = [8.0, 8.7, 9.3, 9.85, 10.4, 11.2, 12.0, 13.1]
+    values = [16.0, 17.4, 18.6, 19.7, 20.8, 22.4, 24.0, 26.2]
     if order == "falling":
         values.reverse()
     itest = dict(zip(trim.CODES, values))
@@ -36,7 +36,7 @@ def test_nearest_code_in_both_orders(order):
 
 
 def test_nearest_code_tie_takes_the_lower_code():
-    itest = dict(zip(trim.CODES, [8.0, 10.5, 11.0, 9.5, 12.0, 13.0, 14.0, 15.0]))   # 210 and 190 uA
+    itest = dict(zip(trim.CODES, [16.0, 21.0, 22.0, 19.0, 24.0, 26.0, 28.0, 30.0]))   # 210 and 190 uA
     assert trim.nearest_code(itest) == 1
 
 
@@ -77,7 +77,7 @@ def test_parse_rows_from_log():
     assert list(rows) == [27.0]
     assert sorted(rows[27.0]) == list(trim.CODES)
     itest, tail = rows[27.0][3]
-    assert itest == pytest.approx(9.71272)
+    assert itest == pytest.approx(19.4254)
     assert tail == pytest.approx(195.6)
 
 
@@ -87,14 +87,14 @@ def test_parse_rows_garbled_raises():
 
 
 def test_parse_rows_repeated_raises():
-    line = "trim_row temp=27.0 code=2 itest=8.9E-06 tail=0.000179\n"
+    line = "trim_row temp=27.0 code=2 itest=1.78E-05 tail=0.000179\n"
     with pytest.raises(ValueError):
         trim.parse_rows(line + line)
 
 
 def test_parse_rows_code_out_of_range_raises():
     with pytest.raises(ValueError):
-        trim.parse_rows("trim_row temp=27.0 code=8 itest=8.9E-06 tail=0.000179\n")
+        trim.parse_rows("trim_row temp=27.0 code=8 itest=1.78E-05 tail=0.000179\n")
 
 
 def test_missing_code_fails_the_figures():
@@ -125,8 +125,8 @@ def test_figures_known_answer():
 
 
 def test_figures_judge_the_tail_at_the_chosen_code():
-    # The pin picks code 5, where the tail is 4 % high although 20 x itest is on target.
-    itest = {code: 10.0 * 1.09 ** (code - 5) for code in trim.CODES}
+    # The pin picks code 5, where the tail is 4 % high although 10 x itest is on target.
+    itest = {code: 20.0 * 1.09 ** (code - 5) for code in trim.CODES}
     tail = {code: 208.0 * 1.09 ** (code - 5) for code in trim.CODES}
     drift = {-40.0: {5: (0.0, 176.0)}, 85.0: {5: (0.0, 230.0)}}
     result = trim.figures({27.0: table(itest, tail)}, drift, 27.0)
