@@ -62,7 +62,7 @@ crossings: logic
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 	  for bench in switch startup ota1 ota2 settle comparator trim; do \
-	    signoff sim sweeps/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	    signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1; \
 	    echo "$$bench $$corner exit $$?"; \
 	  done; \
 	done

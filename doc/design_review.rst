@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work started. The review worked concrete cases through it and
-kept only the faults that it could show. A second reading of the plan added five cases (S1 to S5). The table keeps each fault,
+kept only the faults that it could show. A second reading of the plan added five cases (S1 to S5), and a reading of
+the first whole cut, netlist by netlist with the doubtful points run, added nine (T1 to T9). The table keeps each fault,
 its severity, the fix and the test or run that covers it. Where the covering part is not built yet,
 the case is on ``signoff/pending``.
 
@@ -36,8 +37,8 @@ the case is on ``signoff/pending``.
      - serious
      - Offset sigma of at most 1/12 LSB at the comparator, ladder and kickback included, and a step of
        at least 50 mV at the comparators.
-     - comparator bench over mismatch samples; the sndr row comes with the model. The first-cut
-       comparators miss the budget (sigma 29 mV at tt) and are on ``signoff/pending``.
+     - comparator offset rows over 10 mismatch samples at tt and ss; the sndr row comes with the model.
+       The comparators miss the budget (sigma 14.9 mV at tt, see T1) and are on ``signoff/pending``.
    * - R4
      - The settling budget assumed one pole. At a feedback factor of 0.6 and 60 degrees, 0.05 % takes
        46 ns at 60 MHz.
@@ -82,8 +83,8 @@ the case is on ``signoff/pending``.
      - serious
      - Every PMOS plus NMOS gate-source stack runs in weak inversion with short PMOS devices and stays
        within 1.5 V at that corner. The latch decision time is budgeted at the slow corner.
-     - startup row at ss_m40C_1v62 and the lowest working supply it prints; comparator bench decision
-       time, 2.10 ns at ss against 2 ns, on ``signoff/pending``.
+     - startup row at ss_m40C_1v62 and the lowest working supply it prints; ``comparator_decision`` row
+       at ss, over 3 ns against 2 ns, on ``signoff/pending``.
    * - S1
      - The trim sweep read the OTA1 tail current from an internal branch, which a production tester
        cannot reach, so parts would ship untrimmed.
@@ -119,3 +120,60 @@ the case is on ``signoff/pending``.
        selected at ss (5) and ff (1), and two rows fail if the trim ever selects another code there.
      - dc rows; the ``*_trimmed_ss``, ``*_trimmed_ff`` and ``trim_code_*`` rows of
        ``signoff/kokmod.toml``.
+   * - T1
+     - Comparator threshold-offset sigma of 28.6 mV (10 mismatch samples, tt) on a 40 mV step, against
+       1/12 LSB. An ideal loop with 0.7 LSB sigma gives 54 dB SNDR at the worst of 6 seeds.
+     - serious
+     - One set of eight comparators shared by the two summing networks through a bus, matched 4/0.3
+       signal and reference pairs, a 52 mV step. Sigma is now 14.9 mV over 10 samples at tt, and the
+       1 mV decision at ss is over 3 ns. Offset storage is the route left.
+     - ``comparator_offset_*``, ``comparator_step`` and ``comparator_decision`` rows, on
+       ``signoff/pending`` with their figures.
+   * - T2
+     - The comparator bench extrapolated thresholds from a fit over +-30 mV, one to -28 V.
+     - serious
+     - Each threshold is bracketed by a ramp and refined by bisection of the latch's final decision. An
+       unresolved or non-monotonic threshold fails the run.
+     - ``tests/test_comparator.py``; comparator rows.
+   * - T3
+     - The summing node holds about 185 fF of gates where the capacitor table assumed 45 fF.
+     - minor
+     - ``kokmod/captable.py`` takes 130 fF, measured from the bus gain of the new quantizer, and prints the
+       quantizer gain at each capacitor corner.
+     - ``tests/test_captable.py``.
+   * - T4
+     - ``m=N`` without ``mult=N`` gave banks one unit's mismatch (OTA1 4.15 mV as netlisted).
+     - serious
+     - Every bank is ``m=N mult=N``; independent units are separate instances.
+     - ``tests/test_spice.py``.
+   * - T5
+     - OTA1 offset sigma 1.94 mV moves the mean code by 0.62 % FS sigma, so about one part in four misses
+       the dc row at tt.
+     - serious
+     - A 20-unit 60/0.25 input pair a side and long 6/3 sinks. Sigma 0.79 mV at tt over 10 seeds.
+     - ``ota1_offset_tt``, ``_ss`` and ``_ff`` rows, 10 seeds each, with bounds from each corner's
+       nominal dc error.
+   * - T6
+     - The trim read a one-unit copy of the 20-unit tail, a ratio sigma of 2.65 %.
+     - serious
+     - A two-unit copy of 40/2 units on the tail's centroid, itest at a tenth of the tail. Ratio sigma
+       0.57 % over 30 runs.
+     - ``trim_mismatch`` row, 10 seeds at each process corner.
+   * - T7
+     - 3.10 V across the oxide of the bootstrapped switch's pass PMOS at ff, 85 C.
+     - serious
+     - The pass PMOS gate follows the bottom plate while on. Steady states are within 1.98 V; the turn-on
+       edge reaches 2.025 V.
+     - ``switch_oxide`` row, on ``signoff/pending``.
+   * - T8
+     - The start-up kick stayed on at -40 C, 1.98 V and lifted ib1 by 6 %.
+     - serious
+     - The kick gates hang on a resistor pulled down by a copy of the core current.
+     - ``startup_kick``, ``startup_kick_cold`` and ``startup_cold`` rows.
+   * - T9
+     - A dc run costs 35 CPU minutes, so CI exceeds its aim and a 2-core machine its limit.
+     - serious
+     - The shared comparators cut the quantizer from 480 to 296 MOSFETs, but the time points did not
+       change and a run still takes 33 to 37 CPU minutes.
+     - CPU time of the dc runs and the CI wall time in ``doc/design_notes.md``; ``cpu_budget`` on
+       ``signoff/pending``.
