@@ -1,6 +1,5 @@
 """Quantizer thresholds, offsets, decision time and current from what the comparator bench wrote."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -241,15 +240,7 @@ def figures(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(folder)
-    except (OSError, ValueError) as error:
-        print(f"comparator: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report("comparator", figures)
 
 
 if __name__ == "__main__":

@@ -136,18 +136,23 @@ def startup_figures(folder):
 FIGURES = {"loop": loop_figures, "settle": settle_figures, "startup": startup_figures}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in FIGURES:
-        raise SystemExit(f"usage: python3 -m kokmod.measure {'|'.join(FIGURES)}")
+def report(label, compute):
+    """Print the figures that compute finds in the run folder, or fail with the reason."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = FIGURES[argv[1]](folder)
+        figures = compute(folder)
     except (OSError, ValueError) as error:
-        print(f"measure {argv[1]} failed: {error}", file=sys.stderr)
+        print(f"{label} failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in FIGURES:
+        raise SystemExit(f"usage: python3 -m kokmod.measure {'|'.join(FIGURES)}")
+    return report(f"measure {argv[1]}", FIGURES[argv[1]])
 
 
 if __name__ == "__main__":
