@@ -1,7 +1,7 @@
 # Design notes
 
 Each failure met while building kokmod, with its symptom, cause and fix, then the run-time record.
-Figures name the run that made them; all are from the schematic (no layout is drawn yet).
+Figures name the run that made them. They are from the schematic unless they say extracted.
 
 ## Failures
 
@@ -45,36 +45,90 @@ Figures name the run that made them; all are from the schematic (no layout is dr
 - Cause: in settle, the switched-capacitor common-mode control nodes and the capacitor plates have no DC path, as expected. In startup it is the supply sweep, at the points near 0 V where the bias sits in its zero-current state. The conducting operating point that the startup bench compares with converges by gmin stepping.
 - Fix: none needed. The settle bench runs ten reset cycles before its step, and the startup bench fails if its conducting operating point carries less than 2 uA or the ramp ends more than 5 % away from it.
 
+### Banks drawn with m carried one unit's mismatch
+- Symptom: OTA1's offset read 4.15 mV sigma in the first mismatch runs, about twice the estimate.
+- Cause: the sign-off models scale mismatch by 1/sqrt(w l mult), and `m=N` alone multiplies the device with one unit's sigma.
+- Fix: every bank is `m=N mult=N`, units that must mismatch independently are separate instances, and tests/test_spice.py fails on an `m` without its `mult`.
+
+### Comparators stuck at the reference side
+- Symptom: in the first trials of the shared-comparator quantizer every comparator gave the reference pair's decision.
+- Cause: a bootstrapped switch that shorted two floating top plates dumped its boost charge into them, so the summing node sat at 0.6 V, and the strobe then kicked the bus up by 0.4 V, nearly cutting off the signal pair.
+- Fix: the top plates reset to vrefp and the summing nodes to vrefn through plain NMOS switches, dummies sit on the bus and on the taps, and each sampler stays on until the next phase starts, so OTA2 holds the bus through the decision.
+
+### Thresholds at twice their spacing
+- Symptom: the comparator bench read thresholds 80 mV apart where 40 mV was drawn.
+- Cause: the ladder had the tap step on each side of the differential pair, but the threshold is the difference of two taps.
+- Fix: the ladder was redrawn with 44 segments and a 22.7 mV tap step.
+
+### Thresholds that followed the input history
+- Symptom: at ss the thresholds moved by up to 24 mV of v2 with the previous input, and with a 1/0.15 latch some 1 mV decisions came out wrong.
+- Cause: the bench changed v2 3 ns after the phase edge while slow decisions were still resolving.
+- Fix: the bench changes v2 only when the next phase starts, and the latch stays at 2/0.3. The decision at ss is then over 3 ns (listed in `signoff/pending`).
+
+### OTA1 common-mode loop stuck at the rail
+- Symptom: with the whole of each sink on the CMFB control and the larger sink area, the outputs stayed at vdd through the 1 us reset of the settle bench.
+- Cause: the gate load on `ctl` slowed the switched-capacitor refresh to about 1 % a phase.
+- Fix: half of each sink sits on `vbref` and half on `ctl`, and the sense and refresh capacitors are larger (12 x 12 and 6 x 6 um).
+
+### Slow settling tail with the common mode on the tail
+- Symptom: an OTA1 variant that set its common mode through the tail node settled in 76 to 83 ns (ss, 85 C, code 5).
+- Cause: the common-mode loop then runs through the input pair, and the summing-node common mode drifted into the differential output.
+- Fix: dropped, the common mode stays on the sinks.
+
+### Bias start-up left on at cold, high supply
+- Symptom: at -40 C and 1.98 V the kick devices carried 139 nA (tt) and 61 nA (ff), and ib1 read 6.0 % and 2.3 % high.
+- Cause: the long-NMOS bleed of the start-up inverter grows with mobility and supply while the weak-inversion core current falls with temperature, so the inverter input sat at 0.96 V.
+- Fix: a 500 kohm res_high_po pull-up on the kick gates, pulled down by a copy of two core units. Once the core conducts the node sits at 10 to 18 mV, and the startup bench reads 1e-6 nA of kick current at -40 C, 1.98 V.
+
+### Oxide overstress in the bootstrapped switch
+- Symptom: 3.10 V from the boosted node to the gate of the pass PMOS at ff, 85 C, 1.98 V, 1.3 V in.
+- Cause: that gate was driven from the inverted control, which sits at 0 V while the switch is on.
+- Fix: the gate follows the bottom plate while on (the usual Abo-Gray arrangement), and the boost capacitor grew to 10 x 10 um for the drawn switch's boosted-node load. Steady states stay within 1.98 V. The turn-on edge still reaches 2.025 V at 0 V in, because the bottom plate undershoots while it floats; a larger boost capacitor did not reduce it, and the item is listed.
+
+### Drawn core too slow
+- Symptom: the extracted kokmod_int1 settles in 91.2 ns at -40 C and 96.1 ns at 85 C (ss_m40C_1v62, `signoff sim` on the drawn core), against 25 to 40 ns on the schematic.
+- Cause: the first floorplan is one row 1564 um long. Each summing node carries about 460 fF of wire, each output 300 fF, and the OTA's common source 860 fF. A bisection of the parasitics at 85 C (first-cut OTA) gave 25.9 ns with the OTA's own wiring alone, 46.6 ns with the integrator-level wiring alone, and 33.7 ns with only the switches' internal nets.
+- Attempts: clustering each CMFB refresh set with its capacitors took 98.7 ns to 54.0 ns at 85 C (first-cut OTA); 30 reset periods instead of 10 gave 61.8 ns, so warm-up is not the cause; a generic resistor model made no difference (100.0 ns); with the final OTA the core reads 91.2 and 96.1 ns.
+- A second floorplan moved the switches between the tail and the input pair and strapped the pair, fold and com nodes on met3 (scratch trials, extracted, ss). It cut xp from 457 to 356 fF, v1p from 306 to 263 fF and com from 860 to 692 fF, and read 74.6 ns at -40 C but 98.1 ns at 85 C, so the committed floorplan was kept.
+- Every extracted trial shows a +2 mV differential tail at 85 C after about 30 ns, decaying with about 28 ns. Removing groups of wiring capacitors from the extracted netlist (85 C, outside signoff) located it: without the internal nets of the eight input and v2 bootstrapped samplers (gate, top, bot, pass, onb and gatex, about 15 fF each) the core settles in 30.9 ns; without the plate-shorting switches' nets 85.0 ns; without the sampling, DAC and resonator plate nets 71.1 ns. The schematic of kokmod_bootsw carries only 2 fF on its gate, so the schematic benches cannot see this.
+- Fix, for the next round: a compact bootstrapped-switch cell with its boost capacitor over its own devices, estimated wire loads on every internal net of the schematic, and a switch that tolerates them. Until then the settle row of the drawn core is listed in `signoff/pending`, and the models configuration keeps the schematic of kokmod_int1.
+
+### OTA1 offset bounds rest on a hand-derived sign
+- Symptom: none yet. The ota1_offset rows bound each seed's offset by the room that each corner's nominal dc error leaves, which is asymmetric (at ss, -1.1 to +1.6 mV).
+- Cause: the sign of the code shift for a positive `offset_mv` (-0.325 % FS for each +1 mV) comes from charge balance through the noise gain of 2.6, not from a simulation. If it is the other way round, the ss bound becomes -1.6 to +1.1 mV and seed 9 (+1.53 mV) misses.
+- Fix: the model takes each seed's offset and checks the mean code (`model_ota1_offset` in `signoff/pending`).
+
+### Cf1 in parallel with its own wiring
+- Symptom: 134 fF from xp to v1n in the first extraction.
+- Cause: a full met4 top plate over the Cf1 array.
+- Fix: met4 strips per row, 82 fF, still about 4.5 % of Cf1, which moves a1, b1 and g together.
+
 ## Run time
 
-The budget is 6 CPU minutes for one DC run at the slow corner (R5 of doc/design_review.rst).
+The budget is 20 CPU minutes for one dc run at the slow corner (T9 of doc/design_review.rst), and
+CI aims at 45 minutes on 8 cores.
 
 Measured on this machine with ngspice 45, one thread per run:
-- The whole modulator is about 1200 MOSFETs: quantizer 480 (two summing networks, sixteen comparator
-  cores, eight set-reset latches), DAC drivers 236, the two integrators with their OTAs and switches, bias 59.
-- Parsing and expanding the netlist takes about 44 s before the transient starts.
-- A dc run (14.95 us of simulated time) stores about 3000 time points per microsecond.
-- In the first whole `signoff run`, eight dc runs ran side by side on the eight cores. One dc run took
-  32.7 to 34.3 CPU minutes at tt_27C_1v80 and 32.8 to 35.7 at ss_m40C_1v62 (ngspice's CPU time,
-  read every 30 s). That is 5.5 to 6 times the budget of 6 CPU minutes at the slow corner.
-- Three settings were tried on a 3 us run at tt and dcin = +0.6, one thread each: the bench as it is
-  (gear, KLU) took 7.7 CPU minutes, the same without KLU 9.5, and trapezoidal integration with KLU
-  6.5, with 20 % fewer time points. The trapezoidal run gave the same mean code, but its code
-  sequence left the gear run's after 12 codes and v1 differed by 5 mV. Without a reference to say
-  which is closer, the bench stays on gear.
-- The time goes into the transistor count and the switching: every 50 ns phase moves about 25
-  bootstrapped switches, 16 comparators and the DAC drivers, and ngspice's step control follows
-  each edge. In an earlier 2 us trial a larger maximum step cut the point count by 16 %, but it
-  blurs the phase edges, so it is not used.
-- The way to the budget is fewer devices in the loop (one comparator per threshold with an input
-  multiplexer, drivers merged into the switch gates) and is left for the next revision. It is listed
-  in `signoff/pending`.
-- The nine dc runs take two rounds on eight cores. In the `.ci/run` on a clean clone, the dc command
-  took 34.4 to 36.2 CPU minutes at tt and 34.2 to 37.3 at ss (its own figure `cpu_min`, which
-  includes the production trim sweep of about half a minute), and 30.4 to 33.5 at ff.
-- CI wall time on a clean clone: 65 minutes for the whole `.ci/run`, of which the sign-off took
-  3902 s, and 360 CPU minutes. That is within the 120-minute limit and over the 30-minute aim, for
-  the reason above.
+- The first cut was about 1200 MOSFETs: quantizer 480, DAC drivers 236, the two integrators with
+  their OTAs and switches, bias 59. The shared-comparator quantizer has 296.
+- Parsing and expanding the netlist takes about 44 s before the transient starts. A dc run (14.95 us
+  of simulated time) stores about 3000 time points per microsecond, and the shared comparators did
+  not change that (about 2950).
+- First cut, in the clean-clone `.ci/run`: 34.4 to 36.2 CPU minutes a dc run at tt, 34.2 to 37.3 at
+  ss and 30.4 to 33.5 at ff (the dc command's `cpu_min`, production trim sweep included). CI took 65
+  minutes, of which the sign-off took 3902 s.
+- With the shared-comparator quantizer (`signoff sim`, +0.6 FS, the machine shared with other runs):
+  33.3 CPU minutes at tt and 37.1 at ss. The device count fell by 184 and the time did not, so the
+  time goes into the switching events rather than the device count: every 50 ns phase moves about
+  25 bootstrapped switches, the comparators and the DAC drivers, and the step control follows each
+  edge.
+- Three settings were tried on a 3 us run at tt and +0.6 FS, one thread each: the bench as it is
+  (gear, KLU) took 7.7 CPU minutes, without KLU 9.5, and trapezoidal integration with KLU 6.5 with
+  20 % fewer time points. The trapezoidal run kept the mean code, but its code sequence left the gear
+  run's after 12 codes and v1 differed by 5 mV, so the bench stays on gear.
+- Levers not yet tried: a 5 ns maximum step (kept the codes in an earlier trial but needs a whole
+  256-code run to agree), removing the set-reset latches behind the comparators, and merging the
+  zero and reset plate switches in the DAC drivers. The item stays on `signoff/pending`.
 
 ## Review benches
 
@@ -82,22 +136,59 @@ These benches print figures that no row judges. They were run with `signoff sim`
 
 | Bench | Corner | Figure |
 |---|---|---|
-| switch | ss_m40C_1v62 | bootstrapped switch 0.43, 0.45, 0.47, 0.49, 0.51, 0.54 and 0.56 kohm from 0.1 to 1.3 V |
+| switch | ss_m40C_1v62 | bootstrapped switch 0.42, 0.44, 0.46, 0.47, 0.49, 0.51, 0.52 and 0.54 kohm from 0.1 to 1.5 V |
 | switch | ss_m40C_1v62 | plain 4/0.15 NMOS 0.21, 0.29, 0.52 and 3.3 kohm at 0.1, 0.3, 0.5 and 0.7 V, 1.2 Mohm at 0.9 V |
-| comparator | tt_27C_1v80 | decision for 1 mV 1.14 ns; largest threshold offset 1.23 mV (no mismatch) |
-| comparator | ss_m40C_1v62 | decision for 1 mV 2.10 ns, 0.1 ns over the 2 ns budget; largest threshold offset 0.32 mV |
+| switch | ff_85C_1v98 | largest gate oxide voltage 2.025 V at 0 V in, 2.00 V from 0.1 to 1.1 V, 2.01 V at 1.3 V, 2.02 V at 1.5 V, all on the turn-on edge (3.10 V in the first cut) |
+| comparator | tt_27C_1v80 | no mismatch: offsets within 2.29 mV (rms 1.66 mV), step 52.1 mV, 1 mV decided in 1.41 ns, 28.5 uA |
+| comparator | tt_27C_1v80, 10 samples | sigma 10.0 to 17.8 mV a threshold, 14.9 mV pooled, worst 31.9 mV; step 49.5 to 57.7 mV; decision 1.37 to 1.43 ns |
+| comparator | ss_m40C_1v62 | no mismatch: 1 mV does not fall within the 5 ns gap, so the bench gives no figure |
+| ota2 | tt_27C_1v80, 10 samples | input offset sigma 3.28 mV, largest 5.38 mV |
 
-| comparator | tt_27C_1v80, 10 mismatch samples | threshold offsets: sigma 29 mV over 144 thresholds of 9 samples; the tenth sample gave a failed measurement (28 V) |
-
-The comparator offset with mismatch is about six times the budget of 1/12 LSB, and the decision at ss
-is over its budget. Both are listed in `signoff/pending`. The offset moves the mean code little,
-because the loop suppresses threshold errors, but it will cost SNDR, which the model is to judge.
-The comparator decision at ss is over its budget. It is listed in `signoff/pending`, since the 3 ns
-from the end of a phase to valid selects is what the loop needs, and the dc runs at ss show whether
-the loop still decides in time.
+In the first cut the comparator bench extrapolated thresholds from a fit over +-30 mV (T2), and read
+a sigma of 29 mV. The present bench reads each threshold from the latch's final decision, so its
+figures are not comparable with that one. The pairs are matched at 4/0.3 because the reference
+pair's mismatch reaches the bus through 1/k (about 2.3) and a pair large enough for the budget loads
+the bus beyond the gain that c2 needs. Offset storage in the comparators' idle time is the route
+left, and is listed in `signoff/pending` with the decision time at ss.
 
 ## Trim codes
 
 The production trim at 27 C and 1.8 V selects code 3 at tt, 5 at ss and 1 at ff (trim bench,
 `signoff sim`). Untrimmed, the tail is 12 % low at ss and 16 % high at ff; after trim it is
-+3.8 % and -2.1 %.
++3.9 % and -2.0 %. Over ten seeds at each process corner the trimmed tail lies within -4.44 and
++4.22 %, and tail/(10 itest) has a sigma of 0.57 % over those 30 runs (2.65 % with the one-unit copy
+of the first cut).
+
+The code follows the resistor corner more than the transistor corner. In the crossed-corner run it
+selected code 1 at ss with low passives and code 5 at ff with high passives.
+
+## Crossed corners
+
+Each block's shortest bench was run once at the crossings of the specified ranges (`make crossings`,
+sweeps/crossings.toml): ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C and 1.98 V, tt at
+-40 C and 1.98 V, ss at -40 C and 1.62 V with low passives, and ff at 85 C and 1.98 V with high
+passives. The benches were switch, startup, ota1, ota2, settle, comparator and trim, each with its
+trimmed-code variants.
+
+The first cut was run through every crossing with every one of these benches (`signoff sim` on
+sweeps/crossings.toml, schematic). No block stopped working and every block row held:
+
+| Bench | Worst figure over the six crossings (first cut) |
+|---|---|
+| startup | t95 8.79 us (ss, -40 C, low passives, code 5) |
+| ota1 | gain 64.2 dB (ff, 85 C, 1.62 V, code 5); PM 79.0 deg and CMFB PM 79.7 deg (ss, -40 C, low passives, code 1) |
+| ota2 | gain 62.9 dB (ff, 85 C, 1.62 V, code 5); CMFB PM 76.1 deg (ss, -40 C, low passives, code 1) |
+| settle | 26.7 ns (ss, 85 C, 1.62 V) |
+| switch | on-resistance at most 0.83 kohm (ss, 85 C, 1.62 V, 1.3 V in) |
+| trim | tail within -2.1 to +3.8 % after trim (code 5 at ff with high passives, +2.5 %) |
+
+The trim_code rows read "missed" at the crossings, which is what they are for: the code follows the
+resistor corner, so ss with low passives selects code 1 and ff with high passives code 5. The block
+rows at codes 1 and 5 held at every crossing.
+
+This revision's circuits were run through the crossings with the switch bench only. The oxide row
+reads 2.034 V at ff, -40 C, 1.98 V, 2.048 V at tt, -40 C, 1.98 V and 2.026 V at ff with high
+passives, the same turn-on-edge miss as at ff_85C_1v98, and 1.919 V at ss, 85 C. The other benches
+of this revision were started at the crossings beside the clean-clone CI run, got too little of the
+machine and hit signoff's 30-minute limit, so they were not run to the end. The crossed-corner
+record of this revision stays open until they are.
