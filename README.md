@@ -8,9 +8,12 @@ branch, so mismatch between the two sampling paths folds no quantization noise i
 bias is a constant-gm reference with a 3-bit production trim, and the procedure that sets it ships
 with the macro.
 
-This is the first cut: every block is a transistor-level circuit that works at typical, with the
-other corners simulated and reported. The model, the output registers, the logic flow and the drawn
-core are not built yet; `signoff/pending` lists them with every unmet row.
+Every block is a transistor-level circuit, run at the three locked corners, at the crossed corners
+(`make crossings`) and over ten fixed mismatch seeds where matching matters. The first integrator is
+drawn as the layout core by one klayout.db script and passes DRC and LVS, but its extracted
+netlist does not settle in time yet, so the whole-modulator benches still use its schematic. The
+model, the output registers and the logic flow are not built yet. `signoff/pending` lists them with
+every unmet row.
 
 ## Block diagram
 
@@ -24,9 +27,9 @@ core are not built yet; `signoff/pending` lists them with every unmet row.
                            |  ap/an/az unit selects              |        +------------------------+
                            +-------------------+-----------------+        | kokmod_quantizer       |
                                                |                          |  ping-pong passive sum |
- p1,p2,p1e,p2e,rst --> kokmod_dacdrv <--up/dn-- kokmod_logic <--t1..t8----|  ladder, 8 StrongARM   |
+ p1,p2,p1e,p2e,rst --> kokmod_dacdrv <--up/dn-- kokmod_logic <--t1..t8----|  bus, 8 StrongARM      |
                                                                           +------------------------+
- trim0..2 ---> kokmod_bias ---> ib1 (ota1), ib2 (ota2), vcmo;   itest <--- 1/20 of the ota1 tail
+ trim0..2 ---> kokmod_bias ---> ib1 (ota1), ib2 (ota2), vcmo;   itest <--- 1/10 of the ota1 tail
 ```
 
 ## Ports
@@ -39,41 +42,65 @@ core are not built yet; `signoff/pending` lists them with every unmet row.
 | p1, p2, p1e, p2e | clock in | non-overlapping phases and their early versions, 45 ns each |
 | rst | in | resets the integrators and the encoder, active high |
 | trim0, trim1, trim2 | in | bias trim code, static, trim0 is the LSB |
-| itest | analog out | 1/20 of the first OTA tail current, for the production trim; hold it at 0.3 V on the tester and leave it at vss in use |
+| itest | analog out | 1/10 of the first OTA tail current (20 µA at target), for the production trim; hold it at 0.3 V on the tester and leave it at vss in use |
 
 The output registers (clk, code_a, code_b) are not built yet. In this cut the unit selects up1..4
 and dn1..4 inside kokmod are the output, and the benches read them there.
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet), from the whole `signoff run` that
-`.ci/run` made on a clean clone of this revision's circuits. The block benches run at trim code 3; the rows marked "at trim" repeat them at
-the code that the production trim selects for that process corner (5 at ss, 1 at ff). The dc bench
-runs the production trim itself first.
+Figures are from the schematic unless marked extracted. The dc rows come from the whole `signoff
+run` that `.ci/run` made on a clean clone of this revision's circuits, and the block rows from
+`signoff sim` runs of each bench at each corner on the same circuits. The block benches run at trim code 3, and
+"at trim" repeats them at the code that the production trim selects for that process corner (5 at
+ss, 1 at ff). The dc bench runs the production trim itself first.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ff_85C_1v98 | Bench |
 |---|---|---|---|---|---|
-| DC error at -0.6, 0, +0.6 FS | ≤ 1 % FS | -0.16, 0.00, +0.35 % (code 3) | -0.45, 0.00, +0.64 % (code 5) | +0.14, 0.00, -0.04 % (code 1) | dc |
-| Supply power while converting | ≤ 3.6 mW at tt | 1.07 mW | 0.83 mW | 1.39 mW | dc |
-| OTA1 DC gain | ≥ 60 dB | 68.6 dB | 69.5 dB, 70.4 dB at trim | 67.0 dB, 66.4 dB at trim | ota1 |
-| OTA1 phase margin | ≥ 60° | 82.5° | 83.3°, 83.8° at trim | 81.1°, 80.7° at trim | ota1 |
-| OTA1 CMFB phase margin | ≥ 60° | 84.9° | 79.6°, 82.0° at trim | 87.5°, 87.3° at trim | ota1 |
+| DC error at -0.6, 0, +0.6 FS | ≤ 1 % FS | -0.25, 0.00, +0.45 % (code 3) | -0.64, 0.00, +0.64 % (code 5) | -0.16, 0.00, +0.25 % (code 1) | dc |
+| Supply power while converting | ≤ 3.6 mW at tt | 1.10 mW | 0.86 mW | 1.39 mW | dc |
+| OTA1 DC gain | ≥ 60 dB | 69.6 dB | 70.6 dB, 72.1 dB at trim | 67.9 dB, 66.7 dB at trim | ota1 |
+| OTA1 phase margin | ≥ 60° | 73.5° | 72.9°, 73.2° at trim | 72.2°, 71.9° at trim | ota1 |
+| OTA1 CMFB phase margin | ≥ 60° | 78.2° | 80.2°, 81.9° at trim | 80.0°, 79.6° at trim | ota1 |
 | OTA2 DC gain | ≥ 60 dB | 67.1 dB | 67.4 dB, 68.5 dB at trim | 65.8 dB, 65.2 dB at trim | ota2 |
 | OTA2 phase margin | ≥ 60° | 89.9° | 90.7°, 91.1° at trim | 89.6°, 89.3° at trim | ota2 |
 | OTA2 CMFB phase margin | ≥ 60° | 85.3° | 76.4°, 77.2° at trim | 86.0°, 85.4° at trim | ota2 |
-| Bias start-up, t95 from ramp start | ≤ 12 µs | 6.94 µs | 8.57 µs, 8.64 µs at trim | 6.65 µs, 6.71 µs at trim | startup |
-| OTA1 tail after trim at 27 °C | ±6 % | -0.75 % (code 3) | +3.77 % (code 5) | -2.06 % (code 1) | trim |
-| Settling to 0.05 % at -40 and 85 °C | ≤ 40 ns, extracted | | 25.0, 26.7 ns; 21.5 ns worst at trim | | settle |
+| Bias start-up, t95 from ramp start | ≤ 12 µs | 7.61 µs; 7.23 µs at -40 °C, 1.98 V | 8.87 µs, 8.84 µs at trim | 6.87 µs, 6.88 µs at trim; 7.16 µs at -40 °C, 1.98 V | startup |
+| Start-up kick current once conducting | ≤ 1 nA | 3e-4 nA | 4e-7 nA | 0.013 nA | startup |
+| OTA1 tail after trim at 27 °C | ±6 % | -0.66 % (code 3) | +3.88 % (code 5) | -2.03 % (code 1) | trim |
+| Settling to 0.05 % at -40 and 85 °C | ≤ 40 ns | | 40.10, 33.18 ns (missed); 34.44, 30.44 ns at trim | | settle |
+| Settling, drawn core | ≤ 40 ns, extracted | | 91.2, 96.1 ns (missed) | | settle |
+| Largest gate oxide voltage, switch | ≤ 1.98 V | | | 2.025 V on the turn-on edge (missed) | switch |
+
+The mismatch rows run ten fixed seeds at each corner:
+
+| Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ff_85C_1v98 | Bench |
+|---|---|---|---|---|---|
+| OTA1 input offset, each seed | within the bound that keeps the dc row | sigma 0.79 mV, -0.81 to +1.50 mV in -1.69 to +2.29 | sigma 0.83 mV, -0.85 to +1.53 mV in -1.09 to +1.09 (missed) | sigma 0.75 mV, -0.75 to +1.45 mV in -2.29 to +2.59 | ota1 |
+| OTA1 tail after trim, each seed | ±6 % | -3.37 to +2.65 % | -4.44 to +3.27 % | -4.32 to +4.22 % | trim |
+| Comparator threshold offset, sigma | ≤ 4.17 mV | 14.9 mV pooled (missed) | no figure (missed) | | comparator |
+
+OTA2's offset reads 3.28 mV sigma over ten seeds at tt (printed, no row). The capacitor bench
+(`signoff sim signoff/kokmod.toml caps --samples 10`) prints Cs1/Cf1, Cs2/Cf2 and the spread of each
+DAC unit of both integrators for every seed, for the model.
+
+The OTA1 offset bounds follow from each corner's nominal dc error: each +1 mV of offset moves the
+mean code by -0.325 % FS, through the noise gain of 2.6 from OTA1's input to the modulator input.
 
 ![dc run at typical](doc/plots/dc_tt_plus06.png)
 
-The plot shows the dc run at tt and +0.6 FS from the first whole sign-off run of the same circuits: the integrator outputs at
-the middle of each phase and the output code. It is made by `make plots` (kokmod/plots.py) from that
-run's folder.
+The plot shows the dc run at tt and +0.6 FS from the first whole sign-off run of the first cut: the
+integrator outputs at the middle of each phase and the output code. It is made by `make plots`
+(kokmod/plots.py) from that run's folder.
 
-The settle row is specified on the extracted core; until the core is drawn it is judged on the
-schematic and stays on `signoff/pending`. The rows of the model, the logic bench and the logic
-flow have no bench yet and are on `signoff/pending` as well.
+![drawn first integrator](doc/plots/kokmod_int1_layout.png)
+
+The drawn first integrator (`make layout`, rendered by layout/render.py) is one row of switches and
+OTA1 over a row of capacitor arrays, 1564 by 171 µm. It passes DRC in the kit's KLayout deck and
+in Magic, and LVS against the schematics less their estimated wire loads. Extracted, it settles in
+91 to 96 ns. The slow part is a 2 mV tail that the wiring on the internal nets of the bootstrapped
+samplers leaves (about 15 fF on each), so the next round draws a compact switch cell and puts the
+capacitor arrays beside OTA1.
 
 ## Use
 
@@ -86,10 +113,12 @@ make test    # the tests of the measurement, trim and capacitor code
 
 `make dc` runs the whole modulator on transistors at dcin = -0.6, 0 and +0.6 FS, about half an
 hour of CPU for each input. `make blocks`, `make switch` and `make comparator` run the block and
-review benches. `make signoff` runs the whole sign-off, as CI does.
+review benches, and `make crossings` runs each block's shortest bench at the crossed corners of
+sweeps/crossings.toml. `make layout` draws the first integrator. `make signoff` runs the whole
+sign-off of both configurations, as CI does.
 
-The project needs these tools on the PATH: ngspice 45, Yosys with read_slang, Python 3 with numpy
-and pytest, GNU make and patch, and `signoff`, the sign-off command of this machine. `signoff` judges every row of the
+The project needs these tools on the PATH: ngspice 45, Yosys with read_slang, Magic, netgen,
+Python 3 with numpy, pytest and the klayout module, GNU make and patch, and `signoff`, the sign-off command of this machine. `signoff` judges every row of the
 specification on this project's benches. Only a run whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that what failed is all on `signoff/pending`.
 
@@ -100,7 +129,9 @@ SIGNOFF OPEN means that what failed is all on `signoff/pending`.
 | spice/ | one subcircuit per block, and the top level kokmod.spice that only wires them |
 | rtl/ | the encoder, synthesised to sky130_fd_sc_hd cells by `make logic` |
 | benches/ | ngspice benches |
-| kokmod/ | capacitor table, netlist writer, trim procedure, DC and block measurements |
+| layout/ | the klayout.db script of the drawn first integrator, and its picture |
+| kokmod/ | capacitor table and capacitor draws, netlist writer, trim procedure, DC, comparator and block measurements |
 | tests/ | pytest, the inputs it reads (tests/cases/) and the planted faults (tests/faults/) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
+| sweeps/ | the crossed corners, run outside CI |
 | doc/ | the design review and the design notes |

@@ -94,9 +94,14 @@ Figures name the run that made them. They are from the schematic unless they say
 - Fix, for the next round: a compact bootstrapped-switch cell with its boost capacitor over its own devices, estimated wire loads on every internal net of the schematic, and a switch that tolerates them. Until then the settle row of the drawn core is listed in `signoff/pending`, and the models configuration keeps the schematic of kokmod_int1.
 
 ### OTA1 offset bounds rest on a hand-derived sign
-- Symptom: none yet. The ota1_offset rows bound each seed's offset by the room that each corner's nominal dc error leaves, which is asymmetric (at ss, -1.1 to +1.6 mV).
-- Cause: the sign of the code shift for a positive `offset_mv` (-0.325 % FS for each +1 mV) comes from charge balance through the noise gain of 2.6, not from a simulation. If it is the other way round, the ss bound becomes -1.6 to +1.1 mV and seed 9 (+1.53 mV) misses.
+- Symptom: none yet. The ota1_offset rows bound each seed's offset by the room that each corner's nominal dc error leaves, which is asymmetric where the error is (at tt, -1.69 to +2.29 mV).
+- Cause: the sign of the code shift for a positive `offset_mv` (-0.325 % FS for each +1 mV) comes from charge balance through the noise gain of 2.6, not from a simulation.
 - Fix: the model takes each seed's offset and checks the mean code (`model_ota1_offset` in `signoff/pending`).
+
+### Gain error at the slow corner
+- Symptom: the dc runs of the clean-clone CI read -0.64, 0.00 and +0.64 % FS at ss (code 5), against -0.25, 0.00 and +0.45 % at tt. The first cut read -0.45 and +0.64 % at ss.
+- Cause: not found. It is a gain error of about +1.07 % at ss, and the capacitor table rules out the capacitor ratio (DC gain 1.0009 with high capacitors).
+- Consequence: the ss offset bound is -1.09 to +1.09 mV, and seed 9 of OTA1 (+1.53 mV) misses it. The row is listed in `signoff/pending`.
 
 ### Cf1 in parallel with its own wiring
 - Symptom: 134 fF from xp to v1n in the first extraction.
@@ -122,6 +127,11 @@ Measured on this machine with ngspice 45, one thread per run:
   time goes into the switching events rather than the device count: every 50 ns phase moves about
   25 bootstrapped switches, the comparators and the DAC drivers, and the step control follows each
   edge.
+- In the clean-clone `.ci/run` of this revision (commit 326223e), the dc command took 32.8 to 34.0 CPU
+  minutes at tt, 33.0 to 38.0 at ss and 31.3 to 32.5 at ff. The sign-off of kokmod.toml took 4777 s
+  and that of kokmod_int1.toml 1037 s beside it; the whole `.ci/run` took about 80 minutes, within
+  the 120-minute limit and over the 45-minute aim. The mismatch rows added about 70 runs of the
+  short benches, and the nine dc runs still take two rounds on eight cores.
 - Three settings were tried on a 3 us run at tt and +0.6 FS, one thread each: the bench as it is
   (gear, KLU) took 7.7 CPU minutes, without KLU 9.5, and trapezoidal integration with KLU 6.5 with
   20 % fewer time points. The trapezoidal run kept the mean code, but its code sequence left the gear
