@@ -68,17 +68,16 @@ def coefficients(counts=COUNTS, corner="nominal", full_scale_q=None, parasitic=S
                  scale=COMPARATOR_SCALE):
     if full_scale_q is None:
         full_scale_q = quantizer_full_scale()
-    unit = unit_farads(corner)
     dac = 4 * DAC_SPAN_V / FULL_SCALE_V
-    total = (counts["cv"] + 4 * counts["cb3"]) * unit + parasitic
+    sum_gain = scale * bus_gain(counts, corner, parasitic) / full_scale_q
     return {
         "a1": counts["cs1"] / counts["cf1"],
         "b1": dac * counts["cu1"] / counts["cf1"],
         "g": counts["cg"] / counts["cf1"],
         "c1": counts["cs2"] / counts["cf2"],
         "b2": dac * counts["cu2"] / counts["cf2"],
-        "c2": scale * FULL_SCALE_V * counts["cv"] * unit / (total * full_scale_q),
-        "b3": scale * 4 * DAC_SPAN_V * counts["cb3"] * unit / (total * full_scale_q),
+        "c2": FULL_SCALE_V * sum_gain,
+        "b3": 4 * DAC_SPAN_V * sum_gain * counts["cb3"] / counts["cv"],
     }
 
 

@@ -217,8 +217,7 @@ def average_current(time, current, start=CURRENT_FROM):
 # BENCH SCRIPT
 
 def table(path):
-    names, data = measure.read_table(path)
-    return {name: data[:, index] for index, name in enumerate(names)}
+    return measure.read_columns(path)
 
 
 def figures(folder):

@@ -64,8 +64,7 @@ def average_power_mw(time, current, vdd, start, stop):
 
 
 def read_table(path):
-    names, data = measure.read_table(path)
-    return {name: data[:, index] for index, name in enumerate(names)}
+    return measure.read_columns(path)
 
 
 def table_codes(table, times, threshold):

@@ -23,6 +23,12 @@ def read_table(path):
     return names, data
 
 
+def read_columns(path):
+    """The same table as {vector name: column}."""
+    names, data = read_table(path)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
 def complex_sweep(path):
     names, data = read_table(path)
     if len(names) != 3 or names[1] != names[2]:
