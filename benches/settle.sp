@@ -46,11 +46,13 @@ rrstph rstph_src rstph 200
 raz az 0 200
 
 * BIAS AND NEXT STAGE
+* v2 comes from the second integrator, as in the macro. Tied to vcmo, the resonator samplers drained
+* the bias divider's tap and pulled both common-mode references down.
 vt0 trim0 0 {vdd*(trimcode - 2*floor(trimcode/2))}
 vt1 trim1 0 {vdd*(floor(trimcode/2) - 2*floor(trimcode/4))}
 vt2 trim2 0 {vdd*floor(trimcode/4)}
 xbias vdd 0 trim0 trim1 trim2 ib1 ib2 vcmo kokmod_bias
-xdut inp inn v1p v1n vcmo vcmo vcm vrefp vrefn ib1 vcmo 0 ap ap ap ap an an an an az az az az c1 c1b c2 c2b c1e c1eb c2e c2eb rstph vdd 0 kokmod_int1
+xdut inp inn v1p v1n v2p v2n vcm vrefp vrefn ib1 vcmo 0 ap ap ap ap an an an an az az az az c1 c1b c2 c2b c1e c1eb c2e c2eb rstph vdd 0 kokmod_int1
 xload v1p v1n v2p v2n vcm vrefp vrefn ib2 vcmo az az az az az az az az az az az az c1 c1b c2 c2b c1e c1eb c2e c2eb rstph vdd 0 kokmod_int2
 
 .control

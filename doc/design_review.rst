@@ -126,7 +126,8 @@ the case is on ``signoff/pending``.
      - serious
      - One set of eight comparators shared by the two summing networks through a bus, matched 4/0.3
        signal and reference pairs, a 52 mV step. Sigma is now 14.9 mV over 10 samples at tt, and the
-       1 mV decision at ss is over 3 ns. Offset storage is the route left.
+       1 mV decision at ss is over 3 ns. A preamplifier with offset storage in the idle part of each
+       phase reached 7.7 mV over 3 seeds and was not adopted (``doc/design_notes.md``).
      - ``comparator_offset_*``, ``comparator_step`` and ``comparator_decision`` rows, on
        ``signoff/pending`` with their figures.
    * - T2
@@ -162,9 +163,10 @@ the case is on ``signoff/pending``.
    * - T7
      - 3.10 V across the oxide of the bootstrapped switch's pass PMOS at ff, 85 C.
      - serious
-     - The pass PMOS gate follows the bottom plate while on. Steady states are within 1.98 V; the turn-on
-       edge reaches 2.025 V.
-     - ``switch_oxide`` row, on ``signoff/pending``.
+     - The pass PMOS gate follows the bottom plate while on, and the switch carries the loads of its
+       drawn cell. Steady states are within 1.98 V; the turn-on edge reaches 2.002 V at ff, 85 C and
+       2.018 V at tt, -40 C, 1.98 V.
+     - ``switch_oxide`` and ``switch_oxide_cold`` rows, on ``signoff/pending``.
    * - T8
      - The start-up kick stayed on at -40 C, 1.98 V and lifted ib1 by 6 %.
      - serious
@@ -174,6 +176,6 @@ the case is on ``signoff/pending``.
      - A dc run costs 35 CPU minutes, so CI exceeds its aim and a 2-core machine its limit.
      - serious
      - The shared comparators cut the quantizer from 480 to 296 MOSFETs, but the time points did not
-       change and a run still takes 33 to 37 CPU minutes.
+       change and a run still takes 33 to 37 CPU minutes, and 56 on the extracted core.
      - CPU time of the dc runs and the CI wall time in ``doc/design_notes.md``; ``cpu_budget`` on
        ``signoff/pending``.

@@ -235,6 +235,9 @@ class Channel:
         else:
             rect(MET4, x - 0.2, low - 0.2 * (ty == low), x + 0.2, high + 0.2 * (ty == high))
             via3(x, ty)
+        self.reach(x, net)
+
+    def reach(self, x, net):
         a, b = self.span.get(net, (x, x))
         self.span[net] = (min(a, x), max(b, x))
 
@@ -247,9 +250,8 @@ def label(net, x, y, layer=MET3):
     top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(net, nm(x), nm(y)))
 
 
-def group(x, elements, nets, channel, internal=()):
-    """A run of devices and capacitors on the top row; internal nets go to a channel of their own under it."""
-    local = Channel(internal, -1.6, -TRACK)
+def place(x, elements, nets, channel, local):
+    """Devices and capacitors along the top row, each terminal dropped onto its track."""
     devices = [element for element in elements if element[0] in "np"]
     height = row_top(devices) if devices else 0
     before = None
@@ -272,33 +274,60 @@ def group(x, elements, nets, channel, internal=()):
             else:
                 channel.drop(cx, cy, nets.get(net, net))
         before = here
+    return x, starts
+
+
+def group(x, elements, nets, channel, internal=()):
+    """A run of devices and capacitors on the top row; internal nets go to a channel of their own under it."""
+    local = Channel(internal, -1.6, -TRACK)
+    x, starts = place(x, elements, nets, channel, local)
     local.draw()
     return x + 1.4, starts
 
 
 # BOOTSTRAPPED SWITCH
-# Ports in, out, on, vdd and vss; the rest stays under the switch.
+# Ports in, out, on, vdd and vss. The boost capacitor sits over the switch's own row, and the
+# internal nets stay on six short tracks under it.
 
 BOOTSW = [
     ("p", 1, 0.15, 1, ("onb", "on", "vdd", "vdd")),
     ("p", 0.5, 0.15, 1, ("pass", "on", "vdd", "vdd")),
-    ("p", 1, 0.15, 1, ("top", "gate", "vdd", "top")),
-    ("p", 1, 0.15, 1, ("gate", "pass", "top", "top")),
-    ("c", 10, ("top", "bot")),
-    ("n", 0.5, 0.15, 1, ("onb", "on", "vss", "vss")),
-    ("n", 1, 0.15, 1, ("bot", "onb", "vss", "vss")),
-    ("n", 0.5, 0.15, 1, ("pass", "on", "bot", "vss")),
-    ("n", 0.5, 0.15, 1, ("pass", "gate", "bot", "vss")),
-    ("n", 1, 0.15, 1, ("bot", "gate", "in", "vss")),
-    ("n", 0.5, 0.15, 1, ("gate", "vdd", "gatex", "vss")),
+    ("p", 4, 0.15, 2, ("top", "gate", "vdd", "top")),
+    ("p", 0.42, 0.15, 1, ("gate", "pass", "top", "top")),
+    ("n", 0.42, 0.15, 1, ("onb", "on", "vss", "vss")),
     ("n", 0.5, 0.15, 1, ("gatex", "onb", "vss", "vss")),
+    ("n", 0.5, 0.15, 1, ("gate", "vdd", "gatex", "vss")),
+    ("n", 2, 0.15, 1, ("bot", "onb", "vss", "vss")),
+    ("n", 0.42, 0.15, 1, ("pass", "on", "bot", "vss")),
+    ("n", 0.5, 0.15, 1, ("pass", "gate", "bot", "vss")),
+    ("n", 2, 0.15, 1, ("bot", "gate", "in", "vss")),
     ("n", 2, 0.15, 1, ("out", "gate", "in", "vss")),
 ]
-BOOTSW_INSIDE = ("onb", "pass", "gate", "top", "bot", "gatex")
+BOOTSW_INSIDE = ("bot", "top", "gate", "pass", "onb", "gatex")
+BOOST = 10  # boost capacitor side, as in the schematic
+
+
+def boost_capacitor(x0, y0, side, local):
+    """One MIM plate over the row. Its met3 bottom plate reaches down to the bot track and its top
+    plate drops on met4 to the top track."""
+    rect(CAPM, x0, y0, x0 + side, y0 + side)
+    rect(MET3, x0 - 0.14, y0 - 0.14, x0 + side + 0.14, y0 + side + 0.14)
+    middle = y0 + side / 2
+    for k in range(4):
+        square(VIA3, x0 + side * (2 * k + 1) / 8, middle, 0.1)
+    rect(MET4, x0 + side / 8 - 0.3, middle - 0.3, x0 + side * 7 / 8 + 0.3, middle + 0.3)
+    xb = x0 + 0.2
+    rect(MET3, xb - 0.2, local.y["bot"] - 0.2, xb + 0.2, y0)
+    local.reach(xb, "bot")
+    local.drop(x0 + side / 2, middle, "top", metal=MET4)
 
 
 def bootsw(x, channel, into, out, on):
-    return group(x, BOOTSW, {"in": into, "out": out, "on": on}, channel, BOOTSW_INSIDE)[0]
+    local = Channel(BOOTSW_INSIDE, -1.6, -TRACK)
+    end, _ = place(x, BOOTSW, {"in": into, "out": out, "on": on}, channel, local)
+    boost_capacitor((x + end - BOOST) / 2, 0, BOOST, local)
+    local.draw()
+    return end + 1.4
 
 
 # FIRST OTA

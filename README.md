@@ -10,10 +10,10 @@ with the macro.
 
 Every block is a transistor-level circuit, run at the three locked corners, at the crossed corners
 (`make crossings`) and over ten fixed mismatch seeds where matching matters. The first integrator is
-drawn as the layout core by one klayout.db script and passes DRC and LVS, but its extracted
-netlist does not settle in time yet, so the whole-modulator benches still use its schematic. The
-model, the output registers and the logic flow are not built yet. `signoff/pending` lists them with
-every unmet row.
+drawn as the layout core by one klayout.db script and passes DRC and LVS. Neither it nor its
+schematic settles in time at the slow corner and -40 °C yet, and a dc run on the extracted core takes
+56 CPU minutes, so the whole-modulator benches still use its schematic. The model, the output
+registers and the logic flow are not built yet. `signoff/pending` lists them with every unmet row.
 
 ## Block diagram
 
@@ -53,7 +53,8 @@ Figures are from the schematic unless marked extracted. The dc rows come from th
 run` that `.ci/run` made on a clean clone of this revision's circuits, and the block rows from
 `signoff sim` runs of each bench at each corner on the same circuits. The block benches run at trim code 3, and
 "at trim" repeats them at the code that the production trim selects for that process corner (5 at
-ss, 1 at ff). The dc bench runs the production trim itself first.
+ss, 1 at ff). The dc and settle benches run the production trim themselves first, as the part ships,
+and settle also prints its untrimmed figure at code 3.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ff_85C_1v98 | Bench |
 |---|---|---|---|---|---|
@@ -68,9 +69,10 @@ ss, 1 at ff). The dc bench runs the production trim itself first.
 | Bias start-up, t95 from ramp start | ≤ 12 µs | 7.61 µs; 7.23 µs at -40 °C, 1.98 V | 8.87 µs, 8.84 µs at trim | 6.87 µs, 6.88 µs at trim; 7.16 µs at -40 °C, 1.98 V | startup |
 | Start-up kick current once conducting | ≤ 1 nA | 3e-4 nA | 4e-7 nA | 0.013 nA | startup |
 | OTA1 tail after trim at 27 °C | ±6 % | -0.66 % (code 3) | +3.88 % (code 5) | -2.03 % (code 1) | trim |
-| Settling to 0.05 % at -40 and 85 °C | ≤ 40 ns | | 40.10, 33.18 ns (missed); 34.44, 30.44 ns at trim | | settle |
-| Settling, drawn core | ≤ 40 ns, extracted | | 91.2, 96.1 ns (missed) | | settle |
-| Largest gate oxide voltage, switch | ≤ 1.98 V | | | 2.025 V on the turn-on edge (missed) | switch |
+| Settling to 0.05 % at -40 and 85 °C | ≤ 40 ns | | 41.76, 30.94 ns at trim (missed); 45.98, 36.74 ns at code 3 | | settle |
+| Settling, drawn core | ≤ 40 ns, extracted | | 64.63, 32.45 ns at trim (missed) | | settle |
+| Largest gate oxide voltage, switch | ≤ 1.98 V | 1.84 V | 1.71 V | 2.002 V on the turn-on edge (missed) | switch |
+| Comparator step, 1 mV decision, current | ≥ 50 mV, ≤ 2 ns, ≤ 50 µA | 51.0 mV, 1.40 ns, 31.8 µA | no figure (missed) | | comparator |
 
 The mismatch rows run ten fixed seeds at each corner:
 
@@ -96,11 +98,13 @@ integrator outputs at the middle of each phase and the output code. It is made b
 ![drawn first integrator](doc/plots/kokmod_int1_layout.png)
 
 The drawn first integrator (`make layout`, rendered by layout/render.py) is one row of switches and
-OTA1 over a row of capacitor arrays, 1564 by 171 µm. It passes DRC in the kit's KLayout deck and
-in Magic, and LVS against the schematics less their estimated wire loads. Extracted, it settles in
-91 to 96 ns. The slow part is a 2 mV tail that the wiring on the internal nets of the bootstrapped
-samplers leaves (about 15 fF on each), so the next round draws a compact switch cell and puts the
-capacitor arrays beside OTA1.
+OTA1 over a row of capacitor arrays, 1396 by 171 µm. Each bootstrapped switch is a compact cell with
+its boost capacitor over its own devices, and the schematic of the switch carries the loads that its
+extraction shows on its internal nets. The core passes DRC in the kit's KLayout deck and in Magic,
+and LVS against the schematics less their estimated wire loads. Extracted, it settles in 32.5 ns at
+85 °C and 64.6 ns at -40 °C (ss, `signoff sim` of signoff/kokmod_int1.toml). At -40 °C OTA1 runs out
+of output headroom on the step, which costs 41.8 ns on the schematic already, and the drawn wiring
+turns the output common-mode transient into a slow differential tail.
 
 ## Use
 

@@ -65,6 +65,15 @@ Figures name the run that made them. They are from the schematic unless they say
 - Cause: the bench changed v2 3 ns after the phase edge while slow decisions were still resolving.
 - Fix: the bench changes v2 only when the next phase starts, and the latch stays at 2/0.3. The decision at ss is then over 3 ns (listed in `signoff/pending`).
 
+### Comparator offset out of reach
+- Symptom: threshold-offset sigma against the 4.17 mV budget (1/12 LSB), comparator bench, 10 fixed seeds unless noted. Three designs were run.
+  - First cut, sixteen StrongARM comparators with 6/0.3 pairs on the two summing networks: 28.6 mV at tt.
+  - One set of eight comparators shared over a bus, matched 4/0.3 pairs: 14.9 mV pooled at tt (10.0 to 17.8 mV a threshold). At ss the bench resolves no 1 mV decision.
+  - Offset storage (scratch netlists, not adopted): each comparator's input capacitors take their tap pair while a PMOS preamplifier's offset is stored on its coupling capacitors, in the idle part of each phase. Best version 7.7 mV pooled at tt over 3 seeds (2.3 to 12.6 mV a threshold), step 52 to 55 mV, 26 to 49 uA, 399 MOSFETs against 296.
+- Cause: the preamplifier settles with 7 to 9 ns against a 12 to 19 ns storage window, so the offset is only partly stored, and a gain of about 8 needs twice the current that ff allows within 50 uA. Mismatch also takes most of the output conductance of the cross-coupled load. Two trials failed on the way. Loads of unequal widths gave a preamplifier gain of 3 at ss and 57 at ff. The next network's bus select rose before the storage window, which carried the old bus charge into the thresholds (±15 mV).
+- A 5 ns maximum step can leave a latch with about 2 mV at its input unresolved in ngspice, so the decision run of the present quantizer was repeated at ss_m40C_1v62 with a 0.2 ns maximum step (scratch copy of the bench). The 1 mV decision still did not fall within the gap after 295 ns, and the threshold search disagreed between ramp and bisection on threshold 8 of network B. The bench keeps its 5 ns step.
+- Status: the present quantizer stays, and the offset rows stand on `signoff/pending` with the 14.9 mV figure. The routes left are a preamplifier for each network, storing its offset during the other network's phase (16 preamplifiers at about twice their current), or a per-comparator trim set by a start-up calibration in the logic.
+
 ### OTA1 common-mode loop stuck at the rail
 - Symptom: with the whole of each sink on the CMFB control and the larger sink area, the outputs stayed at vdd through the 1 us reset of the settle bench.
 - Cause: the gate load on `ctl` slowed the switched-capacitor refresh to about 1 % a phase.
@@ -85,13 +94,21 @@ Figures name the run that made them. They are from the schematic unless they say
 - Cause: that gate was driven from the inverted control, which sits at 0 V while the switch is on.
 - Fix: the gate follows the bottom plate while on (the usual Abo-Gray arrangement), and the boost capacitor grew to 10 x 10 um for the drawn switch's boosted-node load. Steady states stay within 1.98 V. The turn-on edge still reaches 2.025 V at 0 V in, because the bottom plate undershoots while it floats; a larger boost capacitor did not reduce it, and the item is listed.
 
-### Drawn core too slow
-- Symptom: the extracted kokmod_int1 settles in 91.2 ns at -40 C and 96.1 ns at 85 C (ss_m40C_1v62, `signoff sim` on the drawn core), against 25 to 40 ns on the schematic.
-- Cause: the first floorplan is one row 1564 um long. Each summing node carries about 460 fF of wire, each output 300 fF, and the OTA's common source 860 fF. A bisection of the parasitics at 85 C (first-cut OTA) gave 25.9 ns with the OTA's own wiring alone, 46.6 ns with the integrator-level wiring alone, and 33.7 ns with only the switches' internal nets.
-- Attempts: clustering each CMFB refresh set with its capacitors took 98.7 ns to 54.0 ns at 85 C (first-cut OTA); 30 reset periods instead of 10 gave 61.8 ns, so warm-up is not the cause; a generic resistor model made no difference (100.0 ns); with the final OTA the core reads 91.2 and 96.1 ns.
-- A second floorplan moved the switches between the tail and the input pair and strapped the pair, fold and com nodes on met3 (scratch trials, extracted, ss). It cut xp from 457 to 356 fF, v1p from 306 to 263 fF and com from 860 to 692 fF, and read 74.6 ns at -40 C but 98.1 ns at 85 C, so the committed floorplan was kept.
-- Every extracted trial shows a +2 mV differential tail at 85 C after about 30 ns, decaying with about 28 ns. Removing groups of wiring capacitors from the extracted netlist (85 C, outside signoff) located it: without the internal nets of the eight input and v2 bootstrapped samplers (gate, top, bot, pass, onb and gatex, about 15 fF each) the core settles in 30.9 ns; without the plate-shorting switches' nets 85.0 ns; without the sampling, DAC and resonator plate nets 71.1 ns. The schematic of kokmod_bootsw carries only 2 fF on its gate, so the schematic benches cannot see this.
-- Fix, for the next round: a compact bootstrapped-switch cell with its boost capacitor over its own devices, estimated wire loads on every internal net of the schematic, and a switch that tolerates them. Until then the settle row of the drawn core is listed in `signoff/pending`, and the models configuration keeps the schematic of kokmod_int1.
+### Settle bench tied v2 to the bias tap
+- Symptom: the extracted kokmod_int1 settled in 91.2 ns at -40 C and 96.1 ns at 85 C (ss_m40C_1v62), against 25 to 40 ns on the schematic. Removing groups of extracted wiring capacitors pointed at about 15 fF on each internal net of the eight input and v2 bootstrapped samplers, and without them the core settled in 30.9 ns.
+- Cause: the settle bench tied int1's v2 inputs to vcmo, the bias divider's tap (about 0.9 Mohm and 1.8 pF). Every phase the v2 samplers charge their boosted nodes from their input, so they drained that tap. With 2 fF on the switch's internal nets vcmo sat at 0.66 V at the step, and with 15 fF at about 0.40 V, still recovering while the settling was measured. vcmo is the output common-mode reference of both OTAs.
+- Fix: the bench takes v2 from the second integrator, as the macro does. On the schematic at ss, 85 C and code 5 the switch with 15 fF on every internal net then settles in 31.7 ns, against 86.7 ns with the tie (28.8 and 30.4 ns with 2 fF).
+- Earlier attempts on the layout, all read through the faulty bench: clustering each CMFB refresh set with its capacitors (98.7 to 54.0 ns at 85 C, first-cut OTA), 30 reset periods instead of 10 (61.8 ns), a second floorplan with the switches between the tail and the input pair (74.6 ns at -40 C, 98.1 ns at 85 C).
+
+### Drawn core slow at -40 C
+- Symptom: with v2 from the second integrator the extracted core settles in 64.7 ns at -40 C and 32.5 ns at 85 C (ss_m40C_1v62, code 5), and the schematic in 41.8 and 30.9 ns.
+- Cause: on the step v1p overshoots to about 1.31 V, which leaves about 0.31 V for OTA1's PMOS source and cascode at 1.62 V, so the slow corner at -40 C misses on the schematic already. On the drawn core the output common-mode transient (15 mV over about 12 ns) turns into a 1 mV differential tail. Removing groups of extracted capacitors at -40 C gave 49.1 ns without OTA1's own wiring and 54.7 ns without the wiring of xp, xn, v1p and v1n.
+- Status: OTA1's output headroom is the next change. The row is listed in `signoff/pending` with its figures, and the models configuration keeps the schematic of kokmod_int1 (below).
+
+### Bootstrapped switch with its drawn loads
+- Symptom: with the extracted loads on its internal nets the switch's turn-on edge put 2.105 V across a gate oxide at ff, 85 C.
+- Cause: coupling from the `on` edge lifts `onb` and `pass` about 12 mV above vdd, dips the bottom plate about 20 mV below vss and lifts top about 20 mV above gate plus vdd.
+- Fix: the drawn cell puts the boost capacitor over the switch's own row, with the six internal nets on short tracks under it (pitch 40 to 27.2 um). The extracted loads (4 to 15.5 fF) are now wire loads of the schematic. A slower inverter pull-down and pass-gate device, a 4 um charge device and 2 um bottom-plate devices bring the edge to 2.002 V at ff_85C_1v98 (2.014 and 2.018 V at the -40 C, 1.98 V crossings), after twelve sizings from 2.105 V down. The gate now reaches 90 % in 2.4 to 3.1 ns at ss, -40 C (0.5 to 0.6 ns before). The oxide row stays listed.
 
 ### OTA1 offset bounds rest on a hand-derived sign
 - Symptom: none yet. The ota1_offset rows bound each seed's offset by the room that each corner's nominal dc error leaves, which is asymmetric where the error is (at tt, -1.69 to +2.29 mV).
@@ -100,13 +117,19 @@ Figures name the run that made them. They are from the schematic unless they say
 
 ### Gain error at the slow corner
 - Symptom: the dc runs of the clean-clone CI read -0.64, 0.00 and +0.64 % FS at ss (code 5), against -0.25, 0.00 and +0.45 % at tt. The first cut read -0.45 and +0.64 % at ss.
-- Cause: not found. It is a gain error of about +1.07 % at ss, and the capacitor table rules out the capacitor ratio (DC gain 1.0009 with high capacitors).
+- Cause: the resonator feeds -g v2 into the first integrator, so at DC the mean code balances the input against the DAC and against g times the mean of v2. The v2 that the loop needs for a given code is set by the quantizer gain, and it is lower than the capacitor table assumes. We fitted the step of v1 in each phase against the codes and v2 in two +0.6 FS runs of the shared-comparator quantizer (`signoff sim`, schematic; residual 40 uV). The fits give 0.1068 V from the input, -0.0214 V for each code of this phase and of the last, and -0.0096 V for each volt of v2 (tt -0.0102, against g = 1.5/140). The input and DAC terms alone give a mean code of 0.622 FS at both corners. The resonator takes 0.0175 FS off at tt, where v2 averages 0.296 V, and only 0.0142 FS at ss, where it averages 0.255 V. That leaves 0.604 and 0.608 FS, which are the measured +0.35 and +0.74 %. The 31-unit Cs1 was chosen to cancel the resonator term at the table's quantizer gain. The loop's quantizer gain is higher than that, and higher still at ss.
 - Consequence: the ss offset bound is -1.09 to +1.09 mV, and seed 9 of OTA1 (+1.53 mV) misses it. The row is listed in `signoff/pending`.
+- Fix, to follow the quantizer with offset storage: the capacitor table takes the quantizer gain that the loop shows (the mean of v2 at +0.6 FS), and Cs1 is set to cancel the resonator term at that gain. About 30.8 units would centre tt. The spread between corners stays, because it is the quantizer gain's own spread.
 
 ### Cf1 in parallel with its own wiring
 - Symptom: 134 fF from xp to v1n in the first extraction.
 - Cause: a full met4 top plate over the Cf1 array.
 - Fix: met4 strips per row, 82 fF, still about 4.5 % of Cf1, which moves a1, b1 and g together.
+
+### Resistor model of the drawn core
+- Symptom: the extraction names OTA1's 0.35 um res_high_po resistors res_high_po_0p35, and in the kit's plain ngspice library that model reads about 12 % above the scalable one at the same length.
+- Cause: none in the sign-off. Its model set defines res_high_po_0p35 as the scalable res_high_po at w = 0.35, so the ota1 bench at tt_27C_1v80 gives the same figures to five digits with either name (`signoff sim`, schematic).
+- Fix: the schematics keep the scalable model, and the item was taken off `signoff/pending`.
 
 ## Run time
 
@@ -132,6 +155,11 @@ Measured on this machine with ngspice 45, one thread per run:
   and that of kokmod_int1.toml 1037 s beside it; the whole `.ci/run` took about 80 minutes, within
   the 120-minute limit and over the 45-minute aim. The mismatch rows added about 70 runs of the
   short benches, and the nine dc runs still take two rounds on eight cores.
+- One dc run on the extracted kokmod_int1 (tt_27C_1v80, +0.6 FS, `signoff sim` with the layout key, shared machine) took 55.9 CPU
+  minutes against about 33 on the schematic, and read -0.33 % FS where the schematic reads +0.45 %: Cf1's
+  extracted parasitics add about 5 % to it. Nine such runs would take CI well past its limit on a
+  2-core machine, so the models configuration keeps the schematic of kokmod_int1 until the dc run is
+  cheaper (`settle_extracted` in `signoff/pending`).
 - Three settings were tried on a 3 us run at tt and +0.6 FS, one thread each: the bench as it is
   (gear, KLU) took 7.7 CPU minutes, without KLU 9.5, and trapezoidal integration with KLU 6.5 with
   20 % fewer time points. The trapezoidal run kept the mean code, but its code sequence left the gear
