@@ -224,9 +224,22 @@ The trim_code rows read "missed" at the crossings, which is what they are for: t
 resistor corner, so ss with low passives selects code 1 and ff with high passives code 5. The block
 rows at codes 1 and 5 held at every crossing.
 
-This revision's circuits were run through the crossings with the switch bench only. The oxide row
-reads 2.034 V at ff, -40 C, 1.98 V, 2.048 V at tt, -40 C, 1.98 V and 2.026 V at ff with high
-passives, the same turn-on-edge miss as at ff_85C_1v98, and 1.919 V at ss, 85 C. The other benches
-of this revision were started at the crossings beside the clean-clone CI run, got too little of the
-machine and hit signoff's 30-minute limit, so they were not run to the end. The crossed-corner
-record of this revision stays open until they are.
+This revision was run through every crossing with the same benches (`signoff sim` on
+sweeps/crossings.toml, schematic, nominal devices). The settle rows force -40 and 85 C, so at the
+crossings they vary process, supply and passives only.
+
+| Bench | Worst figure over the six crossings (this revision) |
+|---|---|
+| startup | t95 8.97 us (ss, -40 C, low passives); kick current at most 0.013 nA |
+| ota1 | gain 64.8 dB (ff, 85 C, 1.62 V, code 1); PM 69.3 deg (ss, -40 C, low passives, code 1); CMFB PM 76.3 deg (ss, 85 C, 1.62 V, code 1) |
+| ota2 | gain 62.9 dB (ff, 85 C, 1.62 V, code 1); PM 89.1 deg; CMFB PM 76.1 deg (ss, -40 C, low passives, code 1) |
+| trim | tail within -2.03 and +3.88 % after trim |
+| settle | 41.76 ns at ss, 1.62 V, -40 C, code 5, the locked corner's miss; otherwise at most 36.9 ns (ff, 1.98 V, high passives, -40 C, code 5), and 44.4 ns there untrimmed at code 3 |
+| switch | oxide 2.018 V (tt, -40 C, 1.98 V), 2.014 V (ff, -40 C, 1.98 V), 2.009 V (ff, high passives), missed; 1.65 to 1.70 V at 1.62 V |
+| comparator | step 46.7 mV (ff, 85 C, 1.62 V), 47.7 mV (ss, 85 C, 1.62 V) and 46.9 mV (ff, high passives), missed; decision 2.08 ns (ss, 85 C, 1.62 V), missed; no figure at ss with low passives (1 mV not decided, as at the locked ss corner) |
+
+What failed is kept as rows on the locked corners where a crossing can be written as `at`:
+`switch_oxide_cold` (tt and ff at -40 C, 1.98 V), `comparator_step_hot_low` (ss and ff at 85 C,
+1.62 V) and `comparator_decision_hot_low` (ss at 85 C, 1.62 V). They are listed in `signoff/pending`
+with the blocks' other misses. The cases with crossed passives cannot be written on a locked corner
+and are listed with their figures. The trim_code rows read "missed" at the crossings, as before.
