@@ -119,7 +119,12 @@ Figures name the run that made them. They are from the schematic unless they say
 - Symptom: the dc runs of the clean-clone CI read -0.64, 0.00 and +0.64 % FS at ss (code 5), against -0.25, 0.00 and +0.45 % at tt. The first cut read -0.45 and +0.64 % at ss.
 - Cause: the resonator feeds -g v2 into the first integrator, so at DC the mean code balances the input against the DAC and against g times the mean of v2. The v2 that the loop needs for a given code is set by the quantizer gain, and it is lower than the capacitor table assumes. We fitted the step of v1 in each phase against the codes and v2 in two +0.6 FS runs of the shared-comparator quantizer (`signoff sim`, schematic; residual 40 uV). The fits give 0.1068 V from the input, -0.0214 V for each code of this phase and of the last, and -0.0096 V for each volt of v2 (tt -0.0102, against g = 1.5/140). The input and DAC terms alone give a mean code of 0.622 FS at both corners. The resonator takes 0.0175 FS off at tt, where v2 averages 0.296 V, and only 0.0142 FS at ss, where it averages 0.255 V. That leaves 0.604 and 0.608 FS, which are the measured +0.35 and +0.74 %. The 31-unit Cs1 was chosen to cancel the resonator term at the table's quantizer gain. The loop's quantizer gain is higher than that, and higher still at ss.
 - Consequence: the ss offset bound is -1.09 to +1.09 mV, and seed 9 of OTA1 (+1.53 mV) misses it. The row is listed in `signoff/pending`.
-- Fix, to follow the quantizer with offset storage: the capacitor table takes the quantizer gain that the loop shows (the mean of v2 at +0.6 FS), and Cs1 is set to cancel the resonator term at that gain. About 30.8 units would centre tt. The spread between corners stays, because it is the quantizer gain's own spread.
+- Fix, to follow the plate shorts below: the capacitor table takes the quantizer gain that the loop shows (the mean of v2 at +0.6 FS), and Cs1 is set to cancel the resonator term at that gain. With the previous switch about 30.8 units would have centred tt. The spread between corners stays, because it is the quantizer gain's own spread.
+
+### DC gain fell with the switch's drawn loads
+- Symptom: with the bootstrapped switch carrying its extracted loads, the clean-clone CI of commit e2a649b read +0.53, 0.00 and -0.43 % FS at tt, -0.35, 0.00 and +0.25 % at ss, and +1.50, 0.00 and -1.80 % at ff (missed) at -0.6, 0 and +0.6 FS. The switch with 2 fF on its gate had read -0.25/+0.45, -0.64/+0.64 and -0.16/+0.25 %.
+- Likely cause, from the fit of the v1 steps in those runs against the codes and v2: at tt and +0.6 FS the input term fell by 4.2 % (0.1031 against 0.1076 V a phase), and by 6.4 % at ff. The DAC term fell by 2.4 %, and the mean of v2 rose from 0.296 to 0.334 V. The plate-shorting switches of both integrators (xshorta, xshortb) are bootstrapped switches whose input is one floating top plate. When they turn on, their boosted nodes follow that plate, and with 4 to 15.5 fF on each node they take a charge in proportion to one plate's voltage only, so the differential charge falls. This was read from the fits, and no run has isolated it yet.
+- Fix, for the next round: a plate short that is symmetric in its two plates, or one whose boosted nodes charge from a low-impedance node, then the dc runs again at ff. The dc row is listed in `signoff/pending`.
 
 ### Cf1 in parallel with its own wiring
 - Symptom: 134 fF from xp to v1n in the first extraction.
@@ -160,6 +165,10 @@ Measured on this machine with ngspice 45, one thread per run:
   extracted parasitics add about 5 % to it. Nine such runs would take CI well past its limit on a
   2-core machine, so the models configuration keeps the schematic of kokmod_int1 until the dc run is
   cheaper (`settle_extracted` in `signoff/pending`).
+- In the clean-clone `.ci/run` of commit e2a649b (the switch with its drawn loads) the dc command took
+  30.3 to 33.2 CPU minutes at tt, 32.9 to 36.9 at ss and 28.7 to 31.3 at ff. The sign-off of
+  kokmod.toml took 4232 s and that of kokmod_int1.toml 927 s beside it, and the whole `.ci/run`
+  about 79 minutes.
 - Three settings were tried on a 3 us run at tt and +0.6 FS, one thread each: the bench as it is
   (gear, KLU) took 7.7 CPU minutes, without KLU 9.5, and trapezoidal integration with KLU 6.5 with
   20 % fewer time points. The trapezoidal run kept the mean code, but its code sequence left the gear
