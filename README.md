@@ -92,7 +92,8 @@ to the modulator input.
 
 The dc error moved when the bootstrapped switch took the loads of its drawn cell: the plate-shorting
 switches of the integrators now take a charge in proportion to one plate's voltage, the gain falls
-by 0.8 % at tt and 2.8 % at ff, and the dc row misses at ff (doc/design_notes.md).
+by 0.8 % at tt and 2.8 % at ff, and the dc row misses at ff. Without those switches' loads the error
+at ff and -0.6 FS is +0.14 % (two `signoff sim` runs, doc/design_notes.md).
 
 ![dc run at typical](doc/plots/dc_tt_plus06.png)
 

@@ -123,7 +123,7 @@ Figures name the run that made them. They are from the schematic unless they say
 
 ### DC gain fell with the switch's drawn loads
 - Symptom: with the bootstrapped switch carrying its extracted loads, the clean-clone CI of commit e2a649b read +0.53, 0.00 and -0.43 % FS at tt, -0.35, 0.00 and +0.25 % at ss, and +1.50, 0.00 and -1.80 % at ff (missed) at -0.6, 0 and +0.6 FS. The switch with 2 fF on its gate had read -0.25/+0.45, -0.64/+0.64 and -0.16/+0.25 %.
-- Likely cause, from the fit of the v1 steps in those runs against the codes and v2: at tt and +0.6 FS the input term fell by 4.2 % (0.1031 against 0.1076 V a phase), and by 6.4 % at ff. The DAC term fell by 2.4 %, and the mean of v2 rose from 0.296 to 0.334 V. The plate-shorting switches of both integrators (xshorta, xshortb) are bootstrapped switches whose input is one floating top plate. When they turn on, their boosted nodes follow that plate, and with 4 to 15.5 fF on each node they take a charge in proportion to one plate's voltage only, so the differential charge falls. This was read from the fits, and no run has isolated it yet.
+- Cause, from the fit of the v1 steps in those runs against the codes and v2: at tt and +0.6 FS the input term fell by 4.2 % (0.1031 against 0.1076 V a phase), and by 6.4 % at ff. The DAC term fell by 2.4 %, and the mean of v2 rose from 0.296 to 0.334 V. The plate-shorting switches of both integrators (xshorta, xshortb) are bootstrapped switches whose input is one floating top plate. When they turn on, their boosted nodes follow that plate, and with 4 to 15.5 fF on each node they take a charge in proportion to one plate's voltage only, so the differential charge falls. Two dc runs at ff, -0.6 FS (`signoff sim`, scratch netlists) confirm it. With the drawn loads taken off the plate-shorting switches alone the error is +0.14 %, and with the loads taken off every switch, at the new sizing, -0.06 %, against +1.50 % with all the loads.
 - Fix, for the next round: a plate short that is symmetric in its two plates, or one whose boosted nodes charge from a low-impedance node, then the dc runs again at ff. The dc row is listed in `signoff/pending`.
 
 ### Cf1 in parallel with its own wiring
