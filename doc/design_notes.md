@@ -183,13 +183,17 @@ These benches print figures that no row judges. They were run with `signoff sim`
 
 | Bench | Corner | Figure |
 |---|---|---|
-| switch | ss_m40C_1v62 | bootstrapped switch 0.42, 0.44, 0.46, 0.47, 0.49, 0.51, 0.52 and 0.54 kohm from 0.1 to 1.5 V |
+| switch | ss_m40C_1v62 | previous switch (2 fF on its gate): bootstrapped switch 0.42, 0.44, 0.46, 0.47, 0.49, 0.51, 0.52 and 0.54 kohm from 0.1 to 1.5 V |
 | switch | ss_m40C_1v62 | plain 4/0.15 NMOS 0.21, 0.29, 0.52 and 3.3 kohm at 0.1, 0.3, 0.5 and 0.7 V, 1.2 Mohm at 0.9 V |
-| switch | ff_85C_1v98 | largest gate oxide voltage 2.025 V at 0 V in, 2.00 V from 0.1 to 1.1 V, 2.01 V at 1.3 V, 2.02 V at 1.5 V, all on the turn-on edge (3.10 V in the first cut) |
-| comparator | tt_27C_1v80 | no mismatch: offsets within 2.29 mV (rms 1.66 mV), step 52.1 mV, 1 mV decided in 1.41 ns, 28.5 uA |
-| comparator | tt_27C_1v80, 10 samples | sigma 10.0 to 17.8 mV a threshold, 14.9 mV pooled, worst 31.9 mV; step 49.5 to 57.7 mV; decision 1.37 to 1.43 ns |
+| switch | ff_85C_1v98 | previous switch: largest gate oxide voltage 2.025 V at 0 V in, 2.00 V from 0.1 to 1.1 V, 2.01 V at 1.3 V, 2.02 V at 1.5 V, all on the turn-on edge (3.10 V in the first cut) |
+| comparator | tt_27C_1v80 | previous switch, no mismatch: offsets within 2.29 mV (rms 1.66 mV), step 52.1 mV, 1 mV decided in 1.41 ns, 28.5 uA |
+| comparator | tt_27C_1v80, 10 samples | previous switch: sigma 10.0 to 17.8 mV a threshold, 14.9 mV pooled, worst 31.9 mV; step 49.5 to 57.7 mV; decision 1.37 to 1.43 ns |
 | comparator | ss_m40C_1v62 | no mismatch: 1 mV does not fall within the 5 ns gap, so the bench gives no figure |
 | ota2 | tt_27C_1v80, 10 samples | input offset sigma 3.28 mV, largest 5.38 mV |
+| switch | ss_m40C_1v62 | switch with its drawn loads: 0.46 to 0.82 kohm from 0.1 to 1.5 V |
+| switch | ff_85C_1v98 | switch with its drawn loads: largest gate oxide voltage 2.002 V, on the turn-on edge |
+| comparator | tt_27C_1v80 | switch with its drawn loads, no mismatch: step 51.0 mV, 1 mV decided in 1.40 ns, 31.8 uA |
+| comparator | tt_27C_1v80, 10 samples | switch with its drawn loads (clean-clone CI of commit e2a649b): sigma 9.9 to 17.6 mV a threshold, 13.7 mV pooled, worst 31.7 mV |
 
 In the first cut the comparator bench extrapolated thresholds from a fit over +-30 mV (T2), and read
 a sigma of 29 mV. The present bench reads each threshold from the latch's final decision, so its
