@@ -29,7 +29,8 @@ the case is on ``signoff/pending``.
        400 fF sampling capacitor has a 100 ns time constant.
      - serious
      - Summing nodes, bottom plates and DAC levels sit low (0.10 to 0.60 V) with NMOS switches. The
-       input, the v1 and v2 samplers and the plate shorts use the bootstrapped switch.
+       input, the v1 and v2 samplers, the switches that cross the first integrator's input plates
+       and the remaining plate shorts use the bootstrapped switch.
      - switch bench (on-resistance from 0.1 to 1.5 V at ss_m40C_1v62); dc and settle rows at ss.
    * - R3
      - Comparator offsets of 1/6 LSB on a 60 mV step leave 4 of 10 seeds below 62 dB, because the
@@ -151,7 +152,8 @@ the case is on ``signoff/pending``.
      - OTA1 offset sigma 1.94 mV moves the mean code by 0.62 % FS sigma, so about one part in four misses
        the dc row at tt.
      - serious
-     - A 20-unit 60/0.25 input pair a side and long 6/3 sinks. Sigma 0.79 mV at tt over 10 seeds.
+     - A 20-unit 60/0.25 input pair a side and long 6.4/3 sinks. Sigma 0.80 mV at tt over 10 seeds,
+       and every seed within its bound at each corner.
      - ``ota1_offset_tt``, ``_ss`` and ``_ff`` rows, 10 seeds each, with bounds from each corner's
        nominal dc error.
    * - T6

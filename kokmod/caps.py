@@ -9,17 +9,15 @@ VALUE = re.compile(r"^@c\.(\w+)\.(\w+)\.c1\[capacitance\]\s*=\s*(\S+)\s*$", re.M
 FAILED = re.compile(r"^\s*error\b|simulation interrupted|no such vector|unknown subckt|too few parameters", re.I | re.M)
 
 # RATIOS
-# Each ratio is a pair of capacitor groups, a group being the capacitors between two nets of one cell.
-# Path A of a side integrates onto the feedback capacitor of the opposite output.
+# Each ratio is a sum of capacitor paths over a capacitor group, a group being the capacitors between
+# two nets of one cell. A path of three or more nets is a chain of groups in series.
+# Path A of a side integrates onto the feedback capacitor of the opposite output. In the first
+# integrator each sampling capacitor carries a half unit as a series pair.
 RATIOS = {
-    "cs1_cf1_ap": ("kokmod_int1", ("rap", "lap"), ("xn", "v1p")),
-    "cs1_cf1_an": ("kokmod_int1", ("ran", "lan"), ("xp", "v1n")),
-    "cs1_cf1_bp": ("kokmod_int1", ("rbp", "lbp"), ("xn", "v1p")),
-    "cs1_cf1_bn": ("kokmod_int1", ("rbn", "lbn"), ("xp", "v1n")),
-    "cs2_cf2_ap": ("kokmod_int2", ("rap", "lap"), ("xn", "v2p")),
-    "cs2_cf2_an": ("kokmod_int2", ("ran", "lan"), ("xp", "v2n")),
-    "cs2_cf2_bp": ("kokmod_int2", ("rbp", "lbp"), ("xn", "v2p")),
-    "cs2_cf2_bn": ("kokmod_int2", ("rbn", "lbn"), ("xp", "v2n")),
+    **{f"cs1_cf1_{side}": ("kokmod_int1", ((f"r{side}", f"l{side}"), (f"r{side}", f"h{side}", f"l{side}")), feedback)
+       for side, feedback in (("ap", ("xn", "v1p")), ("an", ("xp", "v1n")), ("bp", ("xn", "v1p")), ("bn", ("xp", "v1n")))},
+    **{f"cs2_cf2_{side}": ("kokmod_int2", ((f"r{side}", f"l{side}"),), feedback)
+       for side, feedback in (("ap", ("xn", "v2p")), ("an", ("xp", "v2n")), ("bp", ("xn", "v2p")), ("bn", ("xp", "v2n")))},
 }
 
 # DAC UNITS
@@ -100,12 +98,17 @@ def group(totals, nets):
     return totals[key]
 
 
+def path(totals, nets):
+    """One group, or the groups along a chain of nets in series."""
+    return 1.0 / sum(1.0 / group(totals, pair) for pair in zip(nets, nets[1:]))
+
+
 def figures(cells, values, ratios=RATIOS, dacs=DACS):
     totals = {cell: groups(cells[cell][1], values[cell]) for cell in cells}
     result = {}
     for name, (cell, numerator, denominator) in ratios.items():
         if cell in totals:
-            result[name] = group(totals[cell], numerator) / group(totals[cell], denominator)
+            result[name] = sum(path(totals[cell], nets) for nets in numerator) / path(totals[cell], denominator)
     for name, (cell, units) in dacs.items():
         if cell not in totals:
             continue

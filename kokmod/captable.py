@@ -26,8 +26,10 @@ MIM_CORNERS = {
     "low": (1.78e-15, 0.055),
 }
 
+# The first integrator's input plates take the other input in the phase after sampling, so each
+# input capacitor moves twice its own charge.
 COUNTS = {
-    "cs1": 31,  # input sampling, each path
+    "cs1": 15.5,  # input sampling, each path
     "cf1": 140,  # first integrating capacitor
     "cu1": 6,  # first DAC, each of CA and CB
     "cg": 1.5,  # resonator: one unit and a series pair
@@ -71,7 +73,7 @@ def coefficients(counts=COUNTS, corner="nominal", full_scale_q=None, parasitic=S
     dac = 4 * DAC_SPAN_V / FULL_SCALE_V
     sum_gain = scale * bus_gain(counts, corner, parasitic) / full_scale_q
     return {
-        "a1": counts["cs1"] / counts["cf1"],
+        "a1": 2 * counts["cs1"] / counts["cf1"],
         "b1": dac * counts["cu1"] / counts["cf1"],
         "g": counts["cg"] / counts["cf1"],
         "c1": counts["cs2"] / counts["cf2"],

@@ -1,7 +1,6 @@
 """Whole modulator on transistors at one DC input: mean code, error and supply power."""
 
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -12,7 +11,6 @@ import numpy as np
 from kokmod import measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
-FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|no such vector|fatal error", re.I | re.M)
 PERIOD = 100e-9
 RESET_END = 497.5e-9
 SETTLING_CODES = 32
@@ -74,10 +72,8 @@ def table_codes(table, times, threshold):
     return decode_codes(table["time"], ups, downs, times, threshold)
 
 
-def write_deck(folder, header, netlist, trimcode=None):
-    body = (ROOT / "benches" / "dc.sp").read_text().split("\n", 1)[1]
-    if trimcode is not None:
-        body = body.replace(".param trimcode=3", f".param trimcode={trimcode}")
+def write_deck(folder, header, netlist, trimcode):
+    body = trim.at_code((ROOT / "benches" / "dc.sp").read_text().split("\n", 1)[1], trimcode)
     deck = folder / "dc_run.sp"
     deck.write_text(
         "* kokmod dc run\n"
@@ -103,7 +99,7 @@ def main():
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     log_text = log_path.read_text(errors="replace")
-    if result.returncode != 0 or FAILED.search(log_text) or not (folder / "dc.dat").exists():
+    if result.returncode != 0 or trim.RUN_FAILED.search(log_text) or not (folder / "dc.dat").exists():
         print(log_text[-3000:], file=sys.stderr)
         raise SystemExit("dc: ngspice failed")
     table = read_table(folder / "dc.dat")

@@ -1,7 +1,6 @@
 """First-integrator settling at the trim code that the part ships with."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,15 +8,11 @@ from pathlib import Path
 from kokmod import measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
-FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|no such vector|fatal error", re.I | re.M)
-DEFAULT_CODE = ".param trimcode=3"
 
 
 def write_deck(folder, header, netlist, trimcode):
     title, body = (ROOT / "benches" / "settle.sp").read_text().split("\n", 1)
-    if DEFAULT_CODE not in body:
-        raise ValueError("the settle deck no longer sets its trim code")
-    body = body.replace(DEFAULT_CODE, f".param trimcode={trimcode}")
+    body = trim.at_code(body, trimcode)
     deck = folder / "settle_run.sp"
     deck.write_text(f"* {title}\n.include {header}\n.include {netlist}\n" + body)
     return deck
@@ -43,7 +38,7 @@ def main():
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "settle_run.log").write_text(log)
-    if done.returncode != 0 or FAILED.search(log):
+    if done.returncode != 0 or trim.RUN_FAILED.search(log):
         raise RuntimeError(f"ngspice failed; see {folder / 'settle_run.log'}")
 
     figures = measure.settle_figures(folder)

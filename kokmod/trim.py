@@ -127,6 +127,22 @@ def simulate(folder, name, text):
     return parse_rows(log)
 
 
+# BENCHES AT A CODE
+
+BENCH_CODE = f".param trimcode={NOMINAL}"
+
+
+# A long transient may reach its operating point through failed gmin steps, so only these lines fail it.
+RUN_FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|no such vector|fatal error", re.I | re.M)
+
+
+def at_code(bench, code):
+    """A bench deck with its default trim code replaced by the given one."""
+    if BENCH_CODE not in bench:
+        raise ValueError(f"the bench no longer sets '{BENCH_CODE}'")
+    return bench.replace(BENCH_CODE, f".param trimcode={code}")
+
+
 # PROCEDURE
 
 def production_code(header, netlist, folder):

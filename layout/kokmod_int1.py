@@ -346,9 +346,9 @@ def refresh(first, second, out, outn, ctl):
     """One set of the switched-capacitor common-mode refresh, its switches beside its two capacitors.
     It sits on the outputs in the first phase and takes vcmo and vbref in the second."""
     pairs = ((out, "outp"), (outn, "outn"), (ctl, "ctl"), (out, "vcmo"), (outn, "vcmo"), (ctl, "vbref"))
-    return [*[nmos(1, 0.15, 1, d, first if k < 3 else second, s) for k, (d, s) in enumerate(pairs)],
+    return [*[nmos(6, 0.15, 1, d, first if k < 3 else second, s) for k, (d, s) in enumerate(pairs)],
             ("c", 6, (out, ctl)), ("c", 6, (outn, ctl)),
-            *[pmos(2, 0.15, 1, d, first + "b" if k < 3 else second + "b", s) for k, (d, s) in enumerate(pairs)]]
+            *[pmos(12, 0.15, 2, d, first + "b" if k < 3 else second + "b", s) for k, (d, s) in enumerate(pairs)]]
 
 
 PAIR = (60, 0.25, 6)  # input pair unit and its replicas
@@ -361,29 +361,29 @@ INPUT_PAIR = [pmos(*PAIR, *unit, "com") for unit in [("foldn", "inp", "com"), ("
                                                     ("foldp", "inn", "com"), ("foldn", "inp", "com")] * 10]
 OTA1 = [
     pmos(*SOURCE, "ibr", "ib", "vdd"),
-    pmos(*SOURCE, "vbref", "ib", "vdd"),
+    pmos(20, 2, 2, "vbref", "ib", "vdd"),
     pmos(*SOURCE, "vcn", "ib", "vdd"),
     DUMMY, *TAIL, *ITEST, *TAIL, DUMMY,
     pmos(*PAIR, "ib", "inp", "ibr", "ibr"),
     pmos(*PAIR, "ib", "inn", "ibr", "ibr"),
     *[pmos(*PAIR, "imon", gate, "imonr", "imonr") for gate in ("inp", "inn", "inn", "inp")],
     *INPUT_PAIR,
-    nmos(60, 3, 10, "foldp", "vbref", "vss"),
-    nmos(60, 3, 10, "foldp", "ctl", "vss"),
+    nmos(64, 3, 10, "foldp", "vbref", "vss"),
+    nmos(64, 3, 10, "foldp", "ctl", "vss"),
     nmos(36, 0.75, 4, "outp", "vcn", "foldp"),
     nmos(36, 0.75, 4, "outn", "vcn", "foldn"),
-    nmos(60, 3, 10, "foldn", "ctl", "vss"),
-    nmos(60, 3, 10, "foldn", "vbref", "vss"),
-    nmos(7.5, 3, 1, "vbref", "vbref", "vss"),
+    nmos(64, 3, 10, "foldn", "ctl", "vss"),
+    nmos(64, 3, 10, "foldn", "vbref", "vss"),
+    nmos(3.76, 3, 1, "vbref", "vbref", "vss"),
     nmos(6, 0.75, 1, "vcn", "vcn", "vcns"),
     nmos(7.5, 3, 1, "vcp", "vbref", "vss"),
-    pmos(120, 0.5, 12, "outp", "vcp", "srcp"),
-    pmos(240, 2, 24, "srcp", "ib", "vdd"),
-    pmos(240, 2, 24, "srcn", "ib", "vdd"),
-    pmos(120, 0.5, 12, "outn", "vcp", "srcn"),
+    pmos(140, 0.5, 14, "outp", "vcp", "srcp"),
+    pmos(280, 2, 28, "srcp", "ib", "vdd"),
+    pmos(280, 2, 28, "srcn", "ib", "vdd"),
+    pmos(140, 0.5, 14, "outn", "vcp", "srcn"),
     pmos(20, 0.5, 2, "vcpd", "vcpd", "vdd"),
-    ("c", 12, ("outp", "ctl")),
-    ("c", 12, ("outn", "ctl")),
+    ("c", 8, ("outp", "ctl")),
+    ("c", 8, ("outn", "ctl")),
     *refresh("c1", "c2", "outa", "outna", "ctla"),
     *refresh("c2", "c1", "outb", "outnb", "ctlb"),
     ("r", 26, ("vcns", "vss")),
@@ -401,11 +401,15 @@ def switch(w, d, g, s):
 
 
 def samplers(x, channel, phase, other, left):
-    """Bootstrapped samplers and the switch that shorts their plates."""
+    """Bootstrapped samplers. In the next phase the input plates take the other input, and the
+    resonator plates are shorted."""
     source = "inp" if left[0] == "l" else "v2p"
     x = bootsw(x, channel, source, left + "p", phase)
     x = bootsw(x, channel, source[:-1] + "n", left + "n", phase)
-    return bootsw(x, channel, left + "p", left + "n", other)
+    if left[0] == "g":
+        return bootsw(x, channel, left + "p", left + "n", other)
+    x = bootsw(x, channel, "inn", left + "p", other)
+    return bootsw(x, channel, "inp", left + "n", other)
 
 
 def plate_switches(right, bottom, summing, top_plate, width):
@@ -432,7 +436,7 @@ TRACKS = ["c1", "c1b", "c2", "c2b", "c1e", "c1eb", "c2e", "c2eb", "rstph",
           "vdd", "", "xp", "", "vss", "", "xn", "", "vcm", "", "v1p", "", "vrefn", "", "v1n", "", "vrefp",
           "ib", "vcmo", "imon",
           "inp", "inn", "v2p", "v2n",
-          "lap", "lan", "lbp", "lbn", "gap", "gan", "gbp", "gbn", "gmap", "gman", "gmbp", "gmbn",
+          "lap", "lan", "lbp", "lbn", "hap", "han", "hbp", "hbn", "gap", "gan", "gbp", "gbn", "gmap", "gman", "gmbp", "gmbn",
           "rap", "ran", "rbp", "rbn", "grap", "gran", "grbp", "grbn",
           *[f"{side}{k}" for k in range(1, 5) for side in ("dar", "dal", "dbr", "dbl")]]
 CHANNEL_TOP = -22.0
@@ -446,6 +450,8 @@ def dac_order():
 
 RESONATOR = [("grap", "gap"), ("grap", "gmap"), ("gmap", "gap"), ("gran", "gan"), ("gran", "gman"), ("gman", "gan"),
              ("grbp", "gbp"), ("grbp", "gmbp"), ("gmbp", "gbp"), ("grbn", "gbn"), ("grbn", "gmbn"), ("gmbn", "gbn")]
+HALVES = [pair for side in ("ap", "an", "bp", "bn") for pair in ((f"r{side}", f"h{side}"), (f"h{side}", f"l{side}"))]
+SAMPLING = (5, 3, 15)  # columns, rows and units of each sampling array, beside its half unit in HALVES
 
 
 def main(path):
@@ -466,14 +472,14 @@ def main(path):
 
     # BOTTOM ROW, CAPACITORS
     # The integrating capacitors are placed under the input pair, the others to their left.
-    units = [("vss", "vss")] * 2 + RESONATOR + [("vss", "vss")] * 2
+    units = [("vss", "vss")] * 2 + HALVES + RESONATOR + [("vss", "vss")] * 2
     units += [("vss", "vss") if name == "dummy" else (f"d{name[0]}r{name[1]}", f"d{name[0]}l{name[1]}") for name in dac_order()]
     sampling = (("rap", "lap"), ("ran", "lan"), ("rbp", "lbp"), ("rbn", "lbn"))
     y = CHANNEL_TOP - TRACK * len(TRACKS) - 1.0
-    x = max(0, ota - len(sampling) * (6 * SHARED + 2.06) - len(units) * (UNIT + SINGLE - SHARED + 1.5))
+    x = max(0, ota - len(sampling) * ((SAMPLING[0] + 2) * SHARED + 2.06) - len(units) * (UNIT + SINGLE - SHARED + 1.5))
     ends = []
     for top_net, bottom_net in sampling:
-        more, x = capacitor(x, y, 4, 8, 31, top_net, bottom_net, up=False, ring=True)
+        more, x = capacitor(x, y, *SAMPLING, top_net, bottom_net, up=False, ring=True)
         ends += more
     for top_net, bottom_net in units:
         more, x = capacitor(x, y, 1, 1, 1, top_net, bottom_net, up=False)

@@ -6,11 +6,18 @@ xcfp xn v1p sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=140 mult=140 $ Cf1, 140 uni
 xcfn xp v1n sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=140 mult=140
 
 * INPUT BRANCH, PATH A SAMPLES IN PHASE 1, PATH B IN PHASE 2
+* In the other phase each plate takes the other input rather than a short to its partner. A short
+* would charge its boosted nodes from the floating plates and pull the summing nodes below ground.
 xsampap inp lap c1 vdd vss kokmod_bootsw $ mid-rail input
 xsampan inn lan c1 vdd vss kokmod_bootsw
-xcsap rap lap sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=31 mult=31 $ Cs1, 31 units, 400 fF for kT/C
-xcsan ran lan sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=31 mult=31
-xshorta lap lan c2 vdd vss kokmod_bootsw $ left plates meet at the input common mode
+xcsap rap lap sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=15 mult=15 $ Cs1, 15.5 units, swings between the two inputs
+xcsaph rap hap sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 $ half unit as a series pair
+xcsaph2 hap lap sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xcsan ran lan sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=15 mult=15
+xcsanh ran han sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xcsanh2 han lan sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xcrossap inn lap c2 vdd vss kokmod_bootsw $ plate takes the other input, so its common mode is kept
+xcrossan inp lan c2 vdd vss kokmod_bootsw
 xbotap rap c1e vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate, opens first
 xbotan ran c1e vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsumap rap c2e xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 400 ohm at 0.35 V, ss
@@ -20,9 +27,14 @@ Cwirelan lan vss 5f
 
 xsampbp inp lbp c2 vdd vss kokmod_bootsw $ mid-rail input
 xsampbn inn lbn c2 vdd vss kokmod_bootsw
-xcsbp rbp lbp sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=31 mult=31
-xcsbn rbn lbn sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=31 mult=31
-xshortb lbp lbn c1 vdd vss kokmod_bootsw $ left plates meet at the input common mode
+xcsbp rbp lbp sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=15 mult=15
+xcsbph rbp hbp sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xcsbph2 hbp lbp sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xcsbn rbn lbn sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=15 mult=15
+xcsbnh rbn hbn sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xcsbnh2 hbn lbn sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xcrossbp inn lbp c1 vdd vss kokmod_bootsw
+xcrossbn inp lbn c1 vdd vss kokmod_bootsw
 xbotbp rbp c2e vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate, opens first
 xbotbn rbn c2e vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsumbp rbp c1e xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 400 ohm at 0.35 V, ss

@@ -7,6 +7,8 @@ NETLIST = """* two cells
 xcfp xn v1p sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=4 mult=4 $ feedback
 xcsap rap lap sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 xcsap2 lap rap sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xcsaph rap hap sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xcsaph2 hap lap sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.3 as=0.3 pd=2.6 ps=2.6
 .ends
@@ -20,6 +22,8 @@ RATIO = {"cs1_cf1_ap": caps.RATIOS["cs1_cf1_ap"]}
 PRINTOUT = """@c.xc0.xcfp.c1[capacitance] = 4.000000e-13
 @c.xc0.xcsap.c1[capacitance] = 6.000000e-14
 @c.xc0.xcsap2.c1[capacitance] = 4.000000e-14
+@c.xc0.xcsaph.c1[capacitance] = 1.000000e-13
+@c.xc0.xcsaph2.c1[capacitance] = 3.000000e-13
 """
 
 
@@ -31,18 +35,24 @@ def cells():
 def test_only_capacitors_are_taken_and_ports_kept():
     found = cells()
     assert found["kokmod_int1"][0] == ["a", "b", "vss"]
-    assert [name for name, _, _ in found["kokmod_int1"][1]] == ["xcfp", "xcsap", "xcsap2"]
+    assert [name for name, _, _ in found["kokmod_int1"][1]] == ["xcfp", "xcsap", "xcsap2", "xcsaph", "xcsaph2"]
 
 
 def test_parallel_units_add_whatever_their_orientation():
     values = caps.parse_values(PRINTOUT, cells())
-    assert caps.figures(cells(), values, RATIO, {})["cs1_cf1_ap"] == pytest.approx(0.25)
+    assert caps.figures(cells(), values, RATIO, {})["cs1_cf1_ap"] == pytest.approx((100 + 75) / 400)
+
+
+def test_series_pair_adds_its_series_value():
+    printout = PRINTOUT.replace("3.000000e-13", "1.000000e-13")
+    values = caps.parse_values(printout, cells())
+    assert caps.figures(cells(), values, RATIO, {})["cs1_cf1_ap"] == pytest.approx((100 + 50) / 400)
 
 
 def test_ratio_is_not_inverted():
     printout = PRINTOUT.replace("4.000000e-13", "1.000000e-13")
     values = caps.parse_values(printout, cells())
-    assert caps.figures(cells(), values, RATIO, {})["cs1_cf1_ap"] == pytest.approx(1.0)
+    assert caps.figures(cells(), values, RATIO, {})["cs1_cf1_ap"] == pytest.approx(1.75)
 
 
 def test_dac_spread_is_against_the_mean():
@@ -73,4 +83,4 @@ def test_missing_group_fails():
 def test_deck_probes_every_capacitor():
     text = caps.deck("h.spice", "n.spice", cells())
     assert "xc0 0 0 0 kokmod_int1" in text
-    assert text.count("print @c.xc0.") == 3
+    assert text.count("print @c.xc0.") == 5

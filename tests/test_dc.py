@@ -74,3 +74,10 @@ def test_garbled_table_fails(tmp_path):
     path.write_text("time i(vsup)\n0 1\n1e-9\n")
     with pytest.raises(ValueError):
         dc.read_table(path)
+
+
+def test_deck_takes_the_code(tmp_path):
+    deck = dc.write_deck(tmp_path, "header.spice", "cells.spice", 1).read_text()
+    assert ".param trimcode=1" in deck
+    assert ".param trimcode=3" not in deck
+    assert deck.index(".include header.spice") < deck.index(".include cells.spice") < deck.index("xdut")

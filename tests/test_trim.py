@@ -149,3 +149,21 @@ def test_production_sweep_sets_its_temperature_after_every_reset():
     for k in resets:
         assert lines[k + 1] == f"option temp={trim.PRODUCTION_TEMP}"
     assert f"vtrim={{{trim.PRODUCTION_VDD}}}" in "\n".join(lines)
+
+
+# BENCHES AT A CODE
+
+def test_bench_takes_the_code():
+    bench = "x\n.param trimcode=3\nvt0 t0 0 {trimcode}\n"
+    assert trim.at_code(bench, 6) == "x\n.param trimcode=6\nvt0 t0 0 {trimcode}\n"
+
+
+def test_bench_without_its_code_line_fails():
+    with pytest.raises(ValueError):
+        trim.at_code("x\n.param trimcode = 3\n", 6)
+
+
+def test_run_failure_lines():
+    assert trim.RUN_FAILED.search("doAnalyses: TRAN:  Timestep too small; time = 1e-7")
+    assert trim.RUN_FAILED.search("Error: no such vector v(x)")
+    assert not trim.RUN_FAILED.search("Warning: Dynamic gmin stepping failed\nNote: Transient op started")

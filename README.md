@@ -10,9 +10,9 @@ with the macro.
 
 Every block is a transistor-level circuit, run at the three locked corners, at the crossed corners
 (`make crossings`) and over ten fixed mismatch seeds where matching matters. The first integrator is
-drawn as the layout core by one klayout.db script and passes DRC and LVS. Neither it nor its
-schematic settles in time at the slow corner and -40 °C yet, and a dc run on the extracted core takes
-56 CPU minutes, so the whole-modulator benches still use its schematic. The model, the output
+drawn as the layout core by one klayout.db script, passes DRC and LVS, and settles in time
+extracted. A dc run on the extracted core takes 56 CPU minutes, so the whole-modulator benches still
+use its schematic. The model, the output
 registers and the logic flow are not built yet. `signoff/pending` lists them with every unmet row.
 
 ## Block diagram
@@ -50,27 +50,28 @@ and dn1..4 inside kokmod are the output, and the benches read them there.
 ## Results
 
 Figures are from the schematic, apart from the column of the extracted core (kokmod_int1 drawn and
-extracted, the rest schematic, one `signoff sim` run each, blank where not run). The dc rows come
-from the whole `signoff run` that `.ci/run` made on a clean clone of this revision's circuits, and
-the block rows from `signoff sim` runs of each bench at each corner on the same circuits. The block
+extracted, the rest schematic, one `signoff sim` or `signoff run` each, blank where not run). The dc
+rows come from one `signoff sim` run of each corner and input, and the block rows from `signoff sim`
+runs of each bench at each corner, all on this revision's circuits. The dc bench at 0 FS read
+0.00 % at every corner in every earlier sign-off run. The block
 benches run at trim code 3, and "at trim" repeats them at the code that the production trim selects
 for that process corner (5 at ss, 1 at ff). The dc and settle benches run the production trim
 themselves first, as the part ships, and settle also prints its untrimmed figure at code 3.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ff_85C_1v98 | Extracted core | Bench |
 |---|---|---|---|---|---|---|
-| DC error at -0.6, 0, +0.6 FS | ≤ 1 % FS | +0.53, 0.00, -0.43 % (code 3) | -0.35, 0.00, +0.25 % (code 5) | +1.50, 0.00, -1.80 % (code 1, missed) | -0.33 % at +0.6 FS, tt (code 3) | dc |
-| Supply power while converting | ≤ 3.6 mW at tt | 1.13 mW | 0.88 mW | 1.43 mW | 1.17 mW at +0.6 FS, tt | dc |
-| OTA1 DC gain | ≥ 60 dB | 69.6 dB | 70.6 dB, 72.1 dB at trim | 67.9 dB, 66.7 dB at trim |  | ota1 |
-| OTA1 phase margin | ≥ 60° | 73.5° | 72.9°, 73.2° at trim | 72.2°, 71.9° at trim |  | ota1 |
-| OTA1 CMFB phase margin | ≥ 60° | 78.2° | 80.2°, 81.9° at trim | 80.0°, 79.6° at trim |  | ota1 |
+| DC error at -0.6, +0.6 FS | ≤ 1 % FS | +0.14, +0.06 % (code 3) | -0.06, +0.25 % (code 5) | +0.14, -0.04 % (code 1) | -0.33 % at +0.6 FS, tt (code 3), plate shorts | dc |
+| Supply power while converting | ≤ 3.6 mW at tt | 1.17 mW | 0.92 mW | 1.48 mW | 1.17 mW at +0.6 FS, tt, plate shorts | dc |
+| OTA1 DC gain | ≥ 60 dB | 69.3 dB | 70.7 dB, 72.1 dB at trim | 67.3 dB, 66.1 dB at trim |  | ota1 |
+| OTA1 phase margin | ≥ 60° | 73.0° | 74.4°, 74.8° at trim | 72.0°, 71.6° at trim |  | ota1 |
+| OTA1 CMFB phase margin | ≥ 60° | 85.7° | 84.5°, 85.4° at trim | 87.6°, 87.8° at trim |  | ota1 |
 | OTA2 DC gain | ≥ 60 dB | 67.1 dB | 67.4 dB, 68.5 dB at trim | 65.8 dB, 65.2 dB at trim |  | ota2 |
 | OTA2 phase margin | ≥ 60° | 89.9° | 90.7°, 91.1° at trim | 89.6°, 89.3° at trim |  | ota2 |
 | OTA2 CMFB phase margin | ≥ 60° | 85.3° | 76.4°, 77.2° at trim | 86.0°, 85.4° at trim |  | ota2 |
 | Bias start-up, t95 from ramp start | ≤ 12 µs | 7.61 µs; 7.23 µs at -40 °C, 1.98 V | 8.87 µs, 8.84 µs at trim | 6.87 µs, 6.88 µs at trim; 7.16 µs at -40 °C, 1.98 V |  | startup |
 | Start-up kick current once conducting | ≤ 1 nA | 3e-4 nA | 4e-7 nA | 0.013 nA |  | startup |
 | OTA1 tail after trim at 27 °C | ±6 % | -0.66 % (code 3) | +3.88 % (code 5) | -2.03 % (code 1) |  | trim |
-| Settling to 0.05 % at -40 and 85 °C | ≤ 40 ns | | 41.76, 30.94 ns at trim (missed); 45.98, 36.74 ns at code 3 | | 64.63, 32.45 ns at trim, ss (missed) | settle |
+| Settling to 0.05 % at -40 and 85 °C | ≤ 40 ns | | 30.83, 24.22 ns at trim; 35.85, 29.47 ns at code 3 | | 23.92, 32.42 ns at trim, ss | settle |
 | Largest gate oxide voltage, switch | ≤ 1.98 V | 1.84 V | 1.71 V | 2.002 V on the turn-on edge (missed) |  | switch |
 | Comparator step, 1 mV decision, current | ≥ 50 mV, ≤ 2 ns, ≤ 50 µA | 51.0 mV, 1.40 ns, 31.8 µA | no figure (missed) | |  | comparator |
 
@@ -78,7 +79,7 @@ The mismatch rows run ten fixed seeds at each corner:
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ff_85C_1v98 | Bench |
 |---|---|---|---|---|---|
-| OTA1 input offset, each seed | within the bound that keeps the dc row | sigma 0.79 mV, -0.81 to +1.50 mV in -1.69 to +2.29 | sigma 0.83 mV, -0.85 to +1.53 mV in -1.09 to +1.09 (missed) | sigma 0.75 mV, -0.75 to +1.45 mV in -2.29 to +2.59 | ota1 |
+| OTA1 input offset, each seed | within the bound that keeps the dc row | sigma 0.80 mV, -0.84 to +1.51 mV in -2.65 to +3.07 | sigma 0.83 mV, -0.88 to +1.54 mV in -2.29 to +2.89 | sigma 0.74 mV, -0.77 to +1.47 mV in -2.65 to +2.95 | ota1 |
 | OTA1 tail after trim, each seed | ±6 % | -3.37 to +2.65 % | -4.44 to +3.27 % | -4.32 to +4.22 % | trim |
 | Comparator threshold offset, sigma | ≤ 4.17 mV | 13.7 mV pooled (missed) | no figure (missed) | | comparator |
 
@@ -86,14 +87,15 @@ OTA2's offset reads 3.28 mV sigma over ten seeds at tt (printed, no row). The ca
 (`signoff sim signoff/kokmod.toml caps --samples 10`) prints Cs1/Cf1, Cs2/Cf2 and the spread of each
 DAC unit of both integrators for every seed, for the model.
 
-The OTA1 offset bounds follow from each corner's nominal dc error with the previous switch: each
-+1 mV of offset moves the mean code by -0.325 % FS, through the noise gain of 2.6 from OTA1's input
-to the modulator input.
+The OTA1 offset bounds follow from each corner's nominal dc error: each +1 mV of offset moves the
+mean code by -0.325 % FS, through the noise gain of 2.6 from OTA1's input to the modulator input.
 
-The dc error moved when the bootstrapped switch took the loads of its drawn cell: the plate-shorting
-switches of the integrators now take a charge in proportion to one plate's voltage, the gain falls
-by 0.8 % at tt and 2.8 % at ff, and the dc row misses at ff. Without those switches' loads the error
-at ff and -0.6 FS is +0.14 % (two `signoff sim` runs, doc/design_notes.md).
+In the first integrator each input plate takes the other input in the phase after it samples, so
+the plates keep the input's common mode. With the plates shorted instead, the shorts drew the charge
+for their boosted nodes from the floating plates, OTA1's inputs sat at -0.25 V at ff, and the dc row
+missed there (+1.50 and -1.80 % FS). The dc figures above are from one `signoff sim` run of each
+corner and input on this revision's schematic; the extracted column is from the plate-short
+revision (doc/design_notes.md).
 
 ![dc run at typical](doc/plots/dc_tt_plus06.png)
 
@@ -104,13 +106,13 @@ integrator outputs at the middle of each phase and the output code. It is made b
 ![drawn first integrator](doc/plots/kokmod_int1_layout.png)
 
 The drawn first integrator (`make layout`, rendered by layout/render.py) is one row of switches and
-OTA1 over a row of capacitor arrays, 1396 by 171 µm. Each bootstrapped switch is a compact cell with
+OTA1 over a row of capacitor arrays, 1466 by 175 µm. Each bootstrapped switch is a compact cell with
 its boost capacitor over its own devices, and the schematic of the switch carries the loads that its
 extraction shows on its internal nets. The core passes DRC in the kit's KLayout deck and in Magic,
-and LVS against the schematics less their estimated wire loads. Extracted, it settles in 32.5 ns at
-85 °C and 64.6 ns at -40 °C (ss, `signoff sim` of signoff/kokmod_int1.toml). At -40 °C OTA1 runs out
-of output headroom on the step, which costs 41.8 ns on the schematic already, and the drawn wiring
-turns the output common-mode transient into a slow differential tail.
+and LVS against the schematics less their estimated wire loads. Extracted, it settles in 23.9 ns at
+-40 °C and 32.4 ns at 85 °C (ss, code 5, `signoff run` of signoff/kokmod_int1.toml). signoff still
+lists that row, because the settle bench loads the core with the bias and the second integrator,
+which are not drawn.
 
 ## Use
 

@@ -101,9 +101,12 @@ Figures name the run that made them. They are from the schematic unless they say
 - Earlier attempts on the layout, all read through the faulty bench: clustering each CMFB refresh set with its capacitors (98.7 to 54.0 ns at 85 C, first-cut OTA), 30 reset periods instead of 10 (61.8 ns), a second floorplan with the switches between the tail and the input pair (74.6 ns at -40 C, 98.1 ns at 85 C).
 
 ### Drawn core slow at -40 C
-- Symptom: with v2 from the second integrator the extracted core settles in 64.7 ns at -40 C and 32.5 ns at 85 C (ss_m40C_1v62, code 5), and the schematic in 41.8 and 30.9 ns.
-- Cause: on the step v1p overshoots to about 1.31 V, which leaves about 0.31 V for OTA1's PMOS source and cascode at 1.62 V, so the slow corner at -40 C misses on the schematic already. On the drawn core the output common-mode transient (15 mV over about 12 ns) turns into a 1 mV differential tail. Removing groups of extracted capacitors at -40 C gave 49.1 ns without OTA1's own wiring and 54.7 ns without the wiring of xp, xn, v1p and v1n.
-- Status: OTA1's output headroom is the next change. The row is listed in `signoff/pending` with its figures, and the models configuration keeps the schematic of kokmod_int1 (below).
+- Symptom: with v2 from the second integrator the extracted core settled in 64.7 ns at -40 C and 32.5 ns at 85 C (ss_m40C_1v62, code 5), and the schematic in 41.8 and 30.9 ns.
+- First reading: on the step v1p overshoots to about 1.31 V, which leaves about 0.31 V for OTA1's PMOS source and cascode at 1.62 V. Removing groups of extracted capacitors at -40 C gave 49.1 ns without OTA1's own wiring and 54.7 ns without the wiring of xp, xn, v1p and v1n.
+- Cause, from schematic waveforms with more probes (ss, -40 C, code 5): slewing. The summing-node kick (0.27 V differential) steers the whole tail, the rising output is charged by the PMOS source alone (52 uA into about 1.9 pF), and the tail (174 uA) exceeds the sink (139 uA), so the NMOS cascode cuts off and foldp rises to 1.18 V. The overshoot is foldp recovering. A second part (about 3.7 ns) was the output common mode, which sat at 1.01 V at the step instead of 0.81 V: the 1/0.15 and 2/0.15 refresh gates barely conduct near mid-rail at this corner, and the correction drained through vcmo. A run with a stiff vcmo inside the OTA (diagnosis only) gave 38.4 and 38.1 ns at 0.83 and 0.97 V output common mode, so headroom was not the limit.
+- Fix: PMOS sources of 70 uA (7 units), cascodes of 140/0.5, sinks of 6.4/3 (the 6.375 um width put contacts off the 5 nm grid in the drawn core), the vbref branch at half current, 8 by 8 um sense capacitors and refresh gates of 6/0.15 and 12/0.15. OTA1 draws 16 uA more at tt. The schematic settles in 32.58 and 24.44 ns (-40 and 85 C, code 5; 38.08 and 30.57 ns at code 3), and the extracted core in 30.20 and 35.07 ns. Eleven variants were run on the way, from 30.67 ns (80 uA sources) to 40.51 ns (20/0.15 refresh gates).
+- With the crossed input plates (below) the extracted core settles in 23.92 and 32.42 ns.
+- What remains at 85 C on the drawn core: the output and summing-node common mode rise about 60 mV over the first 25 ns, and the drawn asymmetry (v1p to xn 93 fF against v1n to xp 82 fF, v1p to vss 123 fF against v1n to vss 105 fF) turns this into a differential tail of about -0.12 mV at 40 ns.
 
 ### Bootstrapped switch with its drawn loads
 - Symptom: with the extracted loads on its internal nets the switch's turn-on edge put 2.105 V across a gate oxide at ff, 85 C.
@@ -119,12 +122,13 @@ Figures name the run that made them. They are from the schematic unless they say
 - Symptom: the dc runs of the clean-clone CI read -0.64, 0.00 and +0.64 % FS at ss (code 5), against -0.25, 0.00 and +0.45 % at tt. The first cut read -0.45 and +0.64 % at ss.
 - Cause: the resonator feeds -g v2 into the first integrator, so at DC the mean code balances the input against the DAC and against g times the mean of v2. The v2 that the loop needs for a given code is set by the quantizer gain, and it is lower than the capacitor table assumes. We fitted the step of v1 in each phase against the codes and v2 in two +0.6 FS runs of the shared-comparator quantizer (`signoff sim`, schematic; residual 40 uV). The fits give 0.1068 V from the input, -0.0214 V for each code of this phase and of the last, and -0.0096 V for each volt of v2 (tt -0.0102, against g = 1.5/140). The input and DAC terms alone give a mean code of 0.622 FS at both corners. The resonator takes 0.0175 FS off at tt, where v2 averages 0.296 V, and only 0.0142 FS at ss, where it averages 0.255 V. That leaves 0.604 and 0.608 FS, which are the measured +0.35 and +0.74 %. The 31-unit Cs1 was chosen to cancel the resonator term at the table's quantizer gain. The loop's quantizer gain is higher than that, and higher still at ss.
 - Consequence: the ss offset bound is -1.09 to +1.09 mV, and seed 9 of OTA1 (+1.53 mV) misses it. The row is listed in `signoff/pending`.
-- Fix, to follow the plate shorts below: the capacitor table takes the quantizer gain that the loop shows (the mean of v2 at +0.6 FS), and Cs1 is set to cancel the resonator term at that gain. With the previous switch about 30.8 units would have centred tt. The spread between corners stays, because it is the quantizer gain's own spread.
+- Fix, not applied: the capacitor table would take the quantizer gain that the loop shows (the mean of v2 at +0.6 FS), and Cs1 would be set to cancel the resonator term at that gain. With the previous switch about 30.8 units would have centred tt, which is finer than the half-unit step of the series pair. The spread between corners stays, because it is the quantizer gain's own spread.
 
 ### DC gain fell with the switch's drawn loads
 - Symptom: with the bootstrapped switch carrying its extracted loads, the clean-clone CI of commit e2a649b read +0.53, 0.00 and -0.43 % FS at tt, -0.35, 0.00 and +0.25 % at ss, and +1.50, 0.00 and -1.80 % at ff (missed) at -0.6, 0 and +0.6 FS. The switch with 2 fF on its gate had read -0.25/+0.45, -0.64/+0.64 and -0.16/+0.25 %.
-- Cause, from the fit of the v1 steps in those runs against the codes and v2: at tt and +0.6 FS the input term fell by 4.2 % (0.1031 against 0.1076 V a phase), and by 6.4 % at ff. The DAC term fell by 2.4 %, and the mean of v2 rose from 0.296 to 0.334 V. The plate-shorting switches of both integrators (xshorta, xshortb) are bootstrapped switches whose input is one floating top plate. When they turn on, their boosted nodes follow that plate, and with 4 to 15.5 fF on each node they take a charge in proportion to one plate's voltage only, so the differential charge falls. Two dc runs at ff, -0.6 FS (`signoff sim`, scratch netlists) confirm it. With the drawn loads taken off the plate-shorting switches alone the error is +0.14 %, and with the loads taken off every switch, at the new sizing, -0.06 %, against +1.50 % with all the loads.
-- Fix, for the next round: a plate short that is symmetric in its two plates, or one whose boosted nodes charge from a low-impedance node, then the dc runs again at ff. The dc row is listed in `signoff/pending`.
+- First reading: the fit of the v1 steps in those runs against the codes and v2 gave an input term 4.2 % lower at tt and 6.4 % lower at ff, and a mean of v2 that rose from 0.296 to 0.334 V. Taking the drawn loads off the plate-shorting switches alone brought the error at ff, -0.6 FS to +0.14 %, and off every switch to -0.06 %. Per group, at the same point: int1's four shorts alone +0.14 %, int1's resonator shorts alone +1.02 %, int2's shorts alone +1.11 %.
+- Cause, from 3 us runs of the dc deck at ff, -0.6 FS with the summing nodes probed: each short takes the charge for its boosted nodes from the floating plates, so the shorted plates sat at 0.31 V against the input common mode of 0.9 V (0.57 V without the loads). The right plates carry that common-mode step into the summing nodes, whose common mode has no reference of its own, and OTA1's inputs settled at -0.25 V on average and -0.40 V at the lowest (-0.02 V without the loads), against 0.35 V at vcm. At 85 C the junctions of the switches on the summing nodes then take signal charge. A single step after reset (settle deck, ff) did not show it, because the reset holds the summing nodes at vcm.
+- Fix: the input plates are no longer shorted. In the phase after sampling each plate takes the other input through a bootstrapped switch that boosts from the input pin, so the plates keep the input's common mode and move twice the differential charge. Cs1 is 15.5 units (15 and a series pair), which keeps the coefficient. The summing nodes now sit at 0.29 V on average and 0.16 V at the lowest in the same run, and the dc error at ff, -0.6 FS is +0.14 %. Crossing the resonator plates as well (0.75 units) read +0.72 and -0.63 % at ff and was not adopted, so the resonator keeps its shorts. The dc figures at each corner are in the README.
 
 ### Cf1 in parallel with its own wiring
 - Symptom: 134 fF from xp to v1n in the first extraction.
@@ -169,6 +173,7 @@ Measured on this machine with ngspice 45, one thread per run:
   30.3 to 33.2 CPU minutes at tt, 32.9 to 36.9 at ss and 28.7 to 31.3 at ff. The sign-off of
   kokmod.toml took 4232 s and that of kokmod_int1.toml 927 s beside it, and the whole `.ci/run`
   about 79 minutes.
+- With the crossed input plates (four more bootstrapped switches) and the faster OTA1, one `signoff sim` dc run of each corner and input took 36.6 to 36.8 CPU minutes at tt, 40.0 to 40.3 at ss and 33.8 at ff, with the machine running eight to ten jobs at once.
 - Three settings were tried on a 3 us run at tt and +0.6 FS, one thread each: the bench as it is
   (gear, KLU) took 7.7 CPU minutes, without KLU 9.5, and trapezoidal integration with KLU 6.5 with
   20 % fewer time points. The trapezoidal run kept the mean code, but its code sequence left the gear
@@ -237,11 +242,11 @@ The trim_code rows read "missed" at the crossings, which is what they are for: t
 resistor corner, so ss with low passives selects code 1 and ff with high passives code 5. The block
 rows at codes 1 and 5 held at every crossing.
 
-This revision was run through every crossing with the same benches (`signoff sim` on
+The revision with the plate shorts and the drawn switch loads (commit e2a649b) was run through every crossing with the same benches (`signoff sim` on
 sweeps/crossings.toml, schematic, nominal devices). The settle rows force -40 and 85 C, so at the
 crossings they vary process, supply and passives only.
 
-| Bench | Worst figure over the six crossings (this revision) |
+| Bench | Worst figure over the six crossings (plate shorts) |
 |---|---|
 | startup | t95 8.97 us (ss, -40 C, low passives); kick current at most 0.013 nA |
 | ota1 | gain 64.8 dB (ff, 85 C, 1.62 V, code 1); PM 69.3 deg (ss, -40 C, low passives, code 1); CMFB PM 76.3 deg (ss, 85 C, 1.62 V, code 1) |
@@ -250,6 +255,15 @@ crossings they vary process, supply and passives only.
 | settle | 41.76 ns at ss, 1.62 V, -40 C, code 5, the locked corner's miss; otherwise at most 36.9 ns (ff, 1.98 V, high passives, -40 C, code 5), and 44.4 ns there untrimmed at code 3 |
 | switch | oxide 2.018 V (tt, -40 C, 1.98 V), 2.014 V (ff, -40 C, 1.98 V), 2.009 V (ff, high passives), missed; 1.65 to 1.70 V at 1.62 V |
 | comparator | step 46.7 mV (ff, 85 C, 1.62 V), 47.7 mV (ss, 85 C, 1.62 V) and 46.9 mV (ff, high passives), missed; decision 2.08 ns (ss, 85 C, 1.62 V), missed; no figure at ss with low passives (1 mV not decided, as at the locked ss corner) |
+
+After OTA1's slew fix and the crossed input plates, the benches that hold OTA1 or the first
+integrator were run again at all six crossings (`signoff sim` on sweeps/crossings.toml, schematic):
+
+| Bench | Worst figure over the six crossings (crossed input plates) |
+|---|---|
+| settle | 30.83 ns (ss, 1.62 V, -40 C, code 5), the same case as the locked corner; 35.85 ns there at code 3 |
+| ota1 | gain 64.1 dB (ff, 85 C, 1.62 V, code 1); PM 70.8 deg (ss, -40 C, low passives, code 1); CMFB PM 84.5 deg (tt, -40 C, 1.98 V, code 1) |
+| trim | tail within -2.02 and +3.88 % after trim; the trim_code rows follow the resistor corner, as before |
 
 What failed is kept as rows on the locked corners where a crossing can be written as `at`:
 `switch_oxide_cold` (tt and ff at -40 C, 1.98 V), `comparator_step_hot_low` (ss and ff at 85 C,
