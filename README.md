@@ -51,9 +51,9 @@ and dn1..4 inside kokmod are the output, and the benches read them there.
 
 Figures are from the schematic, apart from the column of the extracted core (kokmod_int1 drawn and
 extracted, the rest schematic, one `signoff sim` or `signoff run` each, blank where not run). The dc
-rows come from one `signoff sim` run of each corner and input, and the block rows from `signoff sim`
-runs of each bench at each corner, all on this revision's circuits. The dc bench at 0 FS read
-0.00 % at every corner in every earlier sign-off run. The block
+and comparator offset rows come from the clean-clone `.ci/run` of commit 3f65435 (the dc bench at
+0 FS read 0.00 % at every corner), and the block rows from `signoff sim` runs of each bench at each
+corner on the same circuits. The block
 benches run at trim code 3, and "at trim" repeats them at the code that the production trim selects
 for that process corner (5 at ss, 1 at ff). The dc and settle benches run the production trim
 themselves first, as the part ships, and settle also prints its untrimmed figure at code 3.
@@ -81,7 +81,7 @@ The mismatch rows run ten fixed seeds at each corner:
 |---|---|---|---|---|---|
 | OTA1 input offset, each seed | within the bound that keeps the dc row | sigma 0.80 mV, -0.84 to +1.51 mV in -2.65 to +3.07 | sigma 0.83 mV, -0.88 to +1.54 mV in -2.29 to +2.89 | sigma 0.74 mV, -0.77 to +1.47 mV in -2.65 to +2.95 | ota1 |
 | OTA1 tail after trim, each seed | ±6 % | -3.37 to +2.65 % | -4.44 to +3.27 % | -4.32 to +4.22 % | trim |
-| Comparator threshold offset, sigma | ≤ 4.17 mV | 13.7 mV pooled (missed) | no figure (missed) | | comparator |
+| Comparator threshold offset, sigma | ≤ 4.17 mV | 14.3 mV pooled over 9 seeds, no figure for seed 4 (missed) | no figure (missed) | | comparator |
 
 OTA2's offset reads 3.28 mV sigma over ten seeds at tt (printed, no row). The capacitor bench
 (`signoff sim signoff/kokmod.toml caps --samples 10`) prints Cs1/Cf1, Cs2/Cf2 and the spread of each
@@ -93,8 +93,7 @@ mean code by -0.325 % FS, through the noise gain of 2.6 from OTA1's input to the
 In the first integrator each input plate takes the other input in the phase after it samples, so
 the plates keep the input's common mode. With the plates shorted instead, the shorts drew the charge
 for their boosted nodes from the floating plates, OTA1's inputs sat at -0.25 V at ff, and the dc row
-missed there (+1.50 and -1.80 % FS). The dc figures above are from one `signoff sim` run of each
-corner and input on this revision's schematic; the extracted column is from the plate-short
+missed there (+1.50 and -1.80 % FS). The extracted column of the dc rows is from the plate-short
 revision (doc/design_notes.md).
 
 ![dc run at typical](doc/plots/dc_tt_plus06.png)

@@ -174,6 +174,7 @@ Measured on this machine with ngspice 45, one thread per run:
   kokmod.toml took 4232 s and that of kokmod_int1.toml 927 s beside it, and the whole `.ci/run`
   about 79 minutes.
 - With the crossed input plates (four more bootstrapped switches) and the faster OTA1, one `signoff sim` dc run of each corner and input took 36.6 to 36.8 CPU minutes at tt, 40.0 to 40.3 at ss and 33.8 at ff, with the machine running eight to ten jobs at once.
+- In the clean-clone `.ci/run` of commit 3f65435 (crossed input plates) the dc command took 30.6 to 32.4 CPU minutes at tt, 32.6 to 35.5 at ss and 28.0 to 31.9 at ff. The sign-off of kokmod.toml took 4310 s and that of kokmod_int1.toml 904 s beside it, and the whole `.ci/run` about 72 minutes.
 - Three settings were tried on a 3 us run at tt and +0.6 FS, one thread each: the bench as it is
   (gear, KLU) took 7.7 CPU minutes, without KLU 9.5, and trapezoidal integration with KLU 6.5 with
   20 % fewer time points. The trapezoidal run kept the mean code, but its code sequence left the gear
@@ -199,6 +200,7 @@ These benches print figures that no row judges. They were run with `signoff sim`
 | switch | ff_85C_1v98 | switch with its drawn loads: largest gate oxide voltage 2.002 V, on the turn-on edge |
 | comparator | tt_27C_1v80 | switch with its drawn loads, no mismatch: step 51.0 mV, 1 mV decided in 1.40 ns, 31.8 uA |
 | comparator | tt_27C_1v80, 10 samples | switch with its drawn loads (clean-clone CI of commit e2a649b): sigma 9.9 to 17.6 mV a threshold, 13.7 mV pooled, worst 31.7 mV |
+| comparator | tt_27C_1v80, 10 samples | clean-clone CI of commit 3f65435: sample 4 gives no figure (ramp and bisection disagree on threshold 1 of network A); over the other 9, sigma 10.4 to 18.6 mV a threshold, 14.3 mV pooled, worst 31.7 mV |
 
 In the first cut the comparator bench extrapolated thresholds from a fit over +-30 mV (T2), and read
 a sigma of 29 mV. The present bench reads each threshold from the latch's final decision, so its
