@@ -112,6 +112,7 @@ Figures name the run that made them. They are from the schematic unless they say
 - Symptom: with the extracted loads on its internal nets the switch's turn-on edge put 2.105 V across a gate oxide at ff, 85 C.
 - Cause: coupling from the `on` edge lifts `onb` and `pass` about 12 mV above vdd, dips the bottom plate about 20 mV below vss and lifts top about 20 mV above gate plus vdd.
 - Fix: the drawn cell puts the boost capacitor over the switch's own row, with the six internal nets on short tracks under it (pitch 40 to 27.2 um). The extracted loads (4 to 15.5 fF) are now wire loads of the schematic. A slower inverter pull-down and pass-gate device, a 4 um charge device and 2 um bottom-plate devices bring the edge to 2.002 V at ff_85C_1v98 (2.014 and 2.018 V at the -40 C, 1.98 V crossings), after twelve sizings from 2.105 V down. The gate now reaches 90 % in 2.4 to 3.1 ns at ss, -40 C (0.5 to 0.6 ns before). The oxide row stays listed.
+- Where the 2.002 V sits, from the switch bench at ff_85C_1v98 with each terminal pair printed (scratch copy of the deck, 0.5 V input): gate to top across the charge device, 2.0019 V. Next come onb to vss (1.9932 V), onb to gatex (1.9931 V), onb to bot (1.9928 V) and pass to gate (1.9922 V). The charge device is where the next sizing should start.
 
 ### OTA1 offset bounds rest on a hand-derived sign
 - Symptom: none yet. The ota1_offset rows bound each seed's offset by the room that each corner's nominal dc error leaves, which is asymmetric where the error is (at tt, -1.69 to +2.29 mV).
