@@ -403,13 +403,14 @@ def switch(w, d, g, s):
 def samplers(x, channel, phase, other, left):
     """Bootstrapped samplers. In the next phase the input plates take the other input, and the
     resonator plates are shorted."""
-    source = "inp" if left[0] == "l" else "v2p"
-    x = bootsw(x, channel, source, left + "p", phase)
-    x = bootsw(x, channel, source[:-1] + "n", left + "n", phase)
+    positive = "inp" if left[0] == "l" else "v2p"
+    negative = positive[:-1] + "n"
+    x = bootsw(x, channel, positive, left + "p", phase)
+    x = bootsw(x, channel, negative, left + "n", phase)
     if left[0] == "g":
         return bootsw(x, channel, left + "p", left + "n", other)
-    x = bootsw(x, channel, "inn", left + "p", other)
-    return bootsw(x, channel, "inp", left + "n", other)
+    x = bootsw(x, channel, negative, left + "p", other)
+    return bootsw(x, channel, positive, left + "n", other)
 
 
 def plate_switches(right, bottom, summing, top_plate, width):
