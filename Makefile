@@ -1,23 +1,41 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
-CELL_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CELL_CDL = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
 CONFIG = signoff/kokmod.toml
 CORNERS = tt_27C_1v80 ss_m40C_1v62 ff_85C_1v98
 
-.PHONY: all logic layout test dc signoff switch comparator blocks crossings plots
+.PHONY: all flow logic layout test dc signoff switch comparator blocks crossings plots
 
-all: logic layout
+all: logic layout model
 
-# ENCODER TO KIT CELLS
-logic: build/logic/kokmod_logic.spice
+# LOGIC FLOW AND ITS TRANSISTOR NETLIST
+FLOW_RESULTS = build/flow/results/sky130hd/kokmod_logic/base
+FLOW_FILES = rtl/kokmod_logic.sv $(wildcard flow/*)
 
-build/logic/kokmod_logic.json: rtl/kokmod_logic.sv
+flow: $(FLOW_RESULTS)/6_final.cdl
+
+# Each run starts from an empty folder, because ORFS does not track config.mk or the hooks.
+$(FLOW_RESULTS)/6_final.cdl: $(FLOW_FILES)
+	rm -rf build/flow
+	mkdir -p build/flow
+	flow/run.sh > build/flow/run.log 2>&1 || { tail -n 40 build/flow/run.log; exit 1; }
+
+logic: build/logic/kokmod_logic.spice build/cosim/kokmod_outputs
+
+build/logic/kokmod_logic.spice: $(FLOW_RESULTS)/6_final.cdl kokmod/netlist.py
 	mkdir -p build/logic
-	TMPDIR=/tmp yosys -q -p "read_slang $<; synth -top kokmod_logic -flatten; abc -liberty $(CELL_LIB) -dont_use sky130_fd_sc_hd__lpflow_*; opt_clean; write_json $@"
+	$(PYTHON) -m kokmod.netlist $(FLOW_RESULTS)/6_final.cdl $(FLOW_RESULTS)/1_2_yosys.v kokmod_logic $(CELL_SPICE) $(CELL_CDL) $@
 
-build/logic/kokmod_logic.spice: build/logic/kokmod_logic.json kokmod/netlist.py
-	python3 -m kokmod.netlist $< kokmod_logic $(CELL_SPICE) $@
+# OUTPUT REGISTERS FOR THE WHOLE-MODULATOR BENCHES, RUN UNDER D_COSIM
+build/cosim/kokmod_outputs: benches/kokmod_outputs_cosim.sv rtl/kokmod_logic.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -s kokmod_outputs_cosim -o $@ $^
+
+# LOGIC BENCHES AROUND THE MODEL
+.PHONY: logic-bench
+logic-bench: model
+	$(PYTHON) -m kokmod.logic
 
 # FIRST INTEGRATOR LAYOUT
 # LVS reads the schematics without their estimated wire loads, which the drawn core replaces.
@@ -30,6 +48,16 @@ build/layout/kokmod_int1.gds: layout/kokmod_int1.py
 build/lvs/kokmod_int1.spice: spice/kokmod_int1.spice spice/kokmod_ota1.spice spice/kokmod_bootsw.spice
 	mkdir -p build/lvs
 	grep -hv '^Cwire' $^ > $@
+
+# BEHAVIOURAL MODEL
+# Contracted multiply-adds are kept off, so the chaotic loop gives the same codes on every machine.
+.PHONY: model
+model: build/model/kokmod_model_bench
+
+build/model/kokmod_model_bench: model/kokmod_model.sv model/kokmod_model_bench.sv
+	mkdir -p build/model
+	verilator --binary --timing -O2 --build-jobs 1 -CFLAGS -ffp-contract=off -Mdir build/model/obj \
+	  --top-module kokmod_model_bench -o ../kokmod_model_bench $^
 
 # MAIN JOB AND TESTS
 dc: logic
@@ -67,9 +95,15 @@ crossings: logic
 	  done; \
 	done
 
-# PLOTS, FROM THE DC RUN OF THE LAST WHOLE SIGN-OFF
-DC_RUN = build/signoff/kokmod/spec/dc/tt_27C_1v80_dcin_0.6
+# PLOTS, FROM THE RUN FOLDERS OF THE LAST WHOLE SIGN-OFF
+# RUN names that sign-off run in the titles, for example RUN="clean-clone CI of commit 1234abc".
+SPEC = build/signoff/kokmod/spec
+RUN ?= the last signoff run
 
 plots: build/layout/kokmod_int1.gds
 	$(PYTHON) layout/render.py build/layout/kokmod_int1.gds doc/plots/kokmod_int1_layout.png
-	python3 -m kokmod.plots $(DC_RUN) 0.6 "kokmod dc run, tt_27C_1v80, dcin = +0.6 FS, schematic (signoff run)" doc/plots/dc_tt_plus06.png
+	$(PYTHON) -m kokmod.plots dc-run $(SPEC)/dc/tt_27C_1v80_dcin_0.6 0.6 "dc run, tt_27C_1v80, +0.6 FS, schematic, $(RUN)" doc/plots/dc_tt_plus06.png
+	$(PYTHON) -m kokmod.plots transfer $(SPEC) "dc error at three inputs, transistors (schematic), $(RUN)" doc/plots/dc_transfer.png
+	$(PYTHON) -m kokmod.plots trim $(SPEC) "trim steps at 27 C and 1.8 V, schematic, $(RUN)" doc/plots/trim_steps.png
+	$(PYTHON) -m kokmod.plots spectrum $(SPEC)/sndr/tt_27C_1v80 "output spectrum, -2 dBFS, model at tt_27C_1v80, $(RUN)" doc/plots/spectrum_tt.png
+	$(PYTHON) -m kokmod.plots levels $(SPEC)/sndr/tt_27C_1v80 "SNDR against input level, model at tt_27C_1v80, $(RUN)" doc/plots/sndr_levels_tt.png

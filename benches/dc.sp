@@ -31,6 +31,10 @@ rp1e p1e_src p1e 200
 rp2 p2_src p2 200
 rp2e p2e_src p2e 200
 
+* OUTPUT CLOCK, RISING 20 NS INTO P1
+vclk clk_src 0 pulse(0 {vdd} 20n 0.3n 0.3n 49.7n 100n)
+rclk clk_src clk 200
+
 * RESET AND TRIM
 vrst rst_src 0 pwl(0 {vdd} {trst} {vdd} {trst+0.3n} 0)
 rrst rst_src rst 200
@@ -41,14 +45,24 @@ rt0 trim0_src trim0 1k
 rt1 trim1_src trim1 1k
 rt2 trim2_src trim2 1k
 
-xdut vdd 0 inp inn vrefp vcm vrefn p1 p2 p1e p2e rst trim0 trim1 trim2 0 kokmod
+* OUTPUTS INTO THE RECEIVING REGISTERS
+xdut vdd 0 inp inn vrefp vcm vrefn p1 p2 p1e p2e rst trim0 trim1 trim2 0 clk
++ code_a0 code_a1 code_a2 code_a3 code_b0 code_b1 code_b2 code_b3 kokmod
+ca0 code_a0 0 10f
+ca1 code_a1 0 10f
+ca2 code_a2 0 10f
+ca3 code_a3 0 10f
+cb0 code_b0 0 10f
+cb1 code_b1 0 10f
+cb2 code_b2 0 10f
+cb3 code_b3 0 10f
 
 .options method=gear reltol=1e-3 abstol=1e-12 klu
 .control
-save i(vsup) v(xdut.up1) v(xdut.up2) v(xdut.up3) v(xdut.up4) v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.dn4) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+save i(vsup) v(clk) v(code_a0) v(code_a1) v(code_a2) v(code_a3) v(code_b0) v(code_b1) v(code_b2) v(code_b3) v(xdut.up1) v(xdut.up2) v(xdut.up3) v(xdut.up4) v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.dn4) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 tran 0.5n 14.95u 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata dc.dat i(vsup) v(xdut.up1) v(xdut.up2) v(xdut.up3) v(xdut.up4) v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.dn4) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+wrdata dc.dat i(vsup) v(clk) v(code_a0) v(code_a1) v(code_a2) v(code_a3) v(code_b0) v(code_b1) v(code_b2) v(code_b3) v(xdut.up1) v(xdut.up2) v(xdut.up3) v(xdut.up4) v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.dn4) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 .endc
 .end

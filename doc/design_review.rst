@@ -40,8 +40,10 @@ that covers it. Where the covering part is not built yet, the case is on ``signo
      - serious
      - Offset sigma of at most 1/12 LSB at the comparator, ladder and kickback included, and a step of
        at least 50 mV at the comparators.
-     - comparator offset rows over 10 mismatch samples at tt and ss; the sndr row comes with the model.
-       The comparators miss the budget (sigma 17.5 mV at tt, see T1) and are on ``signoff/pending``.
+     - comparator offset rows over 10 mismatch samples at tt and ss, and the sndr row (model, 10 seeds
+       at each corner, thresholds from each seed's comparator search). The comparators miss the budget
+       (sigma 17.5 mV at tt, see T1), so the worst seeds miss 62 dB, and both stand on
+       ``signoff/pending``.
    * - R4
      - The settling budget assumed one pole. At a feedback factor of 0.6 and 60 degrees, 0.05 % takes
        46 ns at 60 MHz.
@@ -59,7 +61,7 @@ that covers it. Where the covering part is not built yet, the case is on ``signo
      - A second DAC of 21 fF gives b2 = 0.420, which moves the poles to 0.279 +- 0.460j.
      - minor
      - The capacitor script of R1; the as-built set stays within 0.01 of the specified roots.
-     - ``tests/test_captable.py``; the model's NTF test comes with the model.
+     - ``tests/test_captable.py``; ``tests/test_model.py`` measures the NTF poles and zeros of the model.
    * - R7
      - v2 peaks at +-0.27 V per side against a budget of +-0.28 V.
      - minor
@@ -70,7 +72,8 @@ that covers it. Where the covering part is not built yet, the case is on ``signo
      - The noise estimate left out the double delivery of the floating DAC and the OTA noise gain.
      - minor
      - Three noise parts budgeted separately from .noise.
-     - comes with the model and the sndr bench.
+     - the sndr bench prints its kT/C and OTA1 parts, estimates from the capacitor run and .noise of
+       OTA1 in its network, and the model adds them to each sample.
    * - R9
      - Equal trim segments give steps of 7.5 to 9.8 % and a residual of up to 5.6 %.
      - minor
@@ -101,7 +104,8 @@ that covers it. Where the covering part is not built yet, the case is on ``signo
      - serious
      - OTA1 offset is to be measured for each mismatch seed and carried into the model, whose mean code
        must stay within 1 % FS for every seed and corner.
-     - comes with the model; on ``signoff/pending``.
+     - ``model_dc`` row: the sndr bench runs the model at -0.6, 0 and +0.6 FS with each seed's OTA1
+       offset, capacitors and thresholds, at every corner.
    * - S3
      - A bias that never starts settles to a leakage level that follows the ramp and passes t95.
      - serious
@@ -114,7 +118,9 @@ that covers it. Where the covering part is not built yet, the case is on ``signo
      - serious
      - clk limits against the phases and code_a as the phase 1 decision, stated with the output
        registers and used in the flow constraints.
-     - comes with the output registers and the flow; on ``signoff/pending``.
+     - ``flow/kokmod_logic.sdc`` (clk anywhere from 0 to 45 ns into p1); the logic bench runs clk at
+       1, 20 and 44 ns into p1; the ``dc_outputs`` row checks code_a and code_b against the unit
+       selects on transistors.
    * - S5
      - No bench runs at the trim code that a shipped part will have.
      - serious

@@ -1,14 +1,13 @@
-"""Write a Yosys JSON netlist of standard cells as a SPICE subcircuit."""
+"""Make the flow's CDL of kokmod_logic an ngspice netlist with the kit cells it uses."""
 
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
 
-SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 DIFFUSION_UM = 0.29            # source and drain length beside the gate, as in spice/
 OUTPUT_WIRE_FF = 5             # local route from a cell to the analog block it drives
+SUPPLIES = ("vdd", "vss")
 SPICE_SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3}
 
 
@@ -33,14 +32,6 @@ def with_junctions(body):
     return "\n".join(lines)
 
 
-def cell_ports(library_text):
-    """Port order of every subcircuit in a SPICE library."""
-    ports = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)$", library_text, re.M | re.I):
-        ports[match.group(1)] = match.group(2).split()
-    return ports
-
-
 def cell_bodies(library_text, names):
     """The subcircuit text of each named cell, in the library's own order."""
     bodies = []
@@ -53,79 +44,168 @@ def cell_bodies(library_text, names):
     return bodies
 
 
-def net_names(module):
-    """Bit number to net name, preferring port names, then short public names."""
-    names = {}
-    for name, port in module["ports"].items():
-        bits = port["bits"]
-        for index, bit in enumerate(bits):
-            names[bit] = name if len(bits) == 1 else f"{name}{index}"
-    for name, net in sorted(module["netnames"].items(), key=lambda item: item[1].get("hide_name", 0)):
-        for index, bit in enumerate(net["bits"]):
-            if isinstance(bit, int) and bit not in names:
-                clean = re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\$"))
-                names[bit] = clean if len(net["bits"]) == 1 else f"{clean}_{index}"
-    return names
+def node_name(name):
+    """A flat ngspice node name: therm[3] becomes therm3, outputs.code[2] outputs_code2."""
+    plain = name.replace("\\", "")
+    if plain.lower() in SUPPLIES:
+        return plain.lower()
+    plain = re.sub(r"\[(\d+)\]", r"\1", plain)
+    plain = re.sub(r"[^A-Za-z0-9_]", "_", plain)
+    if not re.fullmatch(r"[A-Za-z_]\w*", plain):
+        raise ValueError(f"net {name} has no plain node name")
+    return plain
 
 
-def to_spice(netlist, top, library_text):
-    module = netlist["modules"][top]
-    ports = cell_ports(library_text)
-    names = net_names(module)
+def rtl_ports(verilog_text, top):
+    """Port bits of the top module in declaration order, least significant bit first."""
+    header = re.search(rf"^module\s+{top}\s*\(([^)]*)\);", verilog_text, re.M)
+    if not header:
+        raise ValueError(f"no module {top}")
+    widths = {}
+    for direction, msb, lsb, name in re.findall(
+            r"^\s*(input|output|inout)\s+(?:\[(\d+):(\d+)\]\s+)?(\w+)\s*;", verilog_text, re.M):
+        low, high = sorted((int(msb or 0), int(lsb or 0)))
+        widths[name] = (direction, range(low, high + 1), bool(msb))
+    bits = []
+    for name in (port.strip() for port in header.group(1).split(",")):
+        if name not in widths:
+            raise ValueError(f"port {name} has no declaration")
+        direction, indices, bus = widths[name]
+        bits += [(f"{name}[{index}]" if bus else name, direction) for index in indices]
+    return bits
 
-    def net(bit):
-        if bit == "0":
-            return "vss"
-        if bit == "1":
-            return "vdd"
-        if bit not in names:
-            raise ValueError(f"unnamed net {bit}")
-        return names[bit]
 
-    pin_list = []
-    for name, port in module["ports"].items():
-        pin_list += [names[bit] for bit in port["bits"]]
+def cdl_lines(cdl_text):
+    """CDL statements with their continuation lines joined and comments left out."""
+    lines = []
+    for line in cdl_text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("continuation before any statement")
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    return lines
 
-    lines = [f".subckt {top} {' '.join(pin_list)} vdd vss"]
+
+def to_spice(cdl_text, ports, top, library_text):
+    lines = cdl_lines(cdl_text)
+    header = [line for line in lines if line.lower().startswith(".subckt")]
+    if len(header) != 1 or header[0].split()[1] != top:
+        raise ValueError(f"expected one subcircuit {top} in the CDL")
+    written = {node_name(pin) for pin in header[0].split()[2:]}
+    order = [node_name(name) for name, _ in ports] + list(SUPPLIES)
+    if written != set(order) or len(order) != len(set(order)):
+        raise ValueError(f"CDL pins {sorted(written)} are not the ports {order}")
+
+    body = [f".subckt {top} {' '.join(order)}"]
     used = []
-    for index, (name, cell) in enumerate(sorted(module["cells"].items())):
-        kind = cell["type"]
-        if kind not in ports:
-            raise ValueError(f"cell {kind} has no SPICE subcircuit")
-        if kind not in used:
-            used.append(kind)
+    names = {}
+    for line in lines:
+        fields = line.split()
+        if fields[0].lower() in (".subckt", ".ends"):
+            continue
+        if not fields[0].upper().startswith("X") or len(fields) < 3:
+            raise ValueError(f"unexpected CDL line {line!r}")
         nodes = []
-        for pin in ports[kind]:
-            if pin in SUPPLIES:
-                nodes.append(SUPPLIES[pin])
-            elif pin in cell["connections"]:
-                (bit,) = cell["connections"][pin]
-                nodes.append(net(bit))
-            else:
-                raise ValueError(f"{name}: pin {pin} of {kind} is not connected")
-        lines.append(f"x{index} {' '.join(nodes)} {kind}")
-    for name, port in module["ports"].items():
-        if port["direction"] == "output":
-            for bit in port["bits"]:
-                if isinstance(bit, str):
-                    raise ValueError(f"output {name} is tied to a constant")
-                lines.append(f"Cwire_{names[bit]} {names[bit]} vss {OUTPUT_WIRE_FF}f")
-    lines.append(f".ends {top}")
-    bodies = [with_junctions(body) for body in cell_bodies(library_text, used)]
-    return "\n".join(lines) + "\n\n" + "\n\n".join(bodies) + "\n"
+        for net in fields[1:-1]:
+            node = node_name(net)
+            if names.setdefault(node, net) != net:
+                raise ValueError(f"nets {names[node]} and {net} would share node {node}")
+            nodes.append(node)
+        if fields[-1] not in used:
+            used.append(fields[-1])
+        body.append(f"{fields[0]} {' '.join(nodes)} {fields[-1]}")
+    for name, direction in ports:
+        if direction == "output":
+            node = node_name(name)
+            body.append(f"Cwire_{node} {node} vss {OUTPUT_WIRE_FF}f")
+    body.append(f".ends {top}")
+
+    cells = [with_junctions(text) for text in cell_bodies(library_text, used)]
+    return "\n".join(body) + "\n\n" + "\n\n".join(cells) + "\n"
+
+
+# ENCODER ALONE
+# The whole-modulator benches simulate the encoder as the flow's cells and the registers as their
+# RTL, so the encoder is the cone of cells behind up and dn, which must reach back to rst and
+# therm alone.
+ENCODER = "kokmod_encoder"
+ENCODER_INPUTS = ("rst",) + tuple(f"therm{bit}" for bit in range(8))
+ENCODER_OUTPUTS = tuple(f"up{bit}" for bit in range(4)) + tuple(f"dn{bit}" for bit in range(4))
+
+
+def pin_directions(cdl_library_text):
+    """{cell: [direction of each port]} from the kit CDL's PININFO lines."""
+    directions = {}
+    for match in re.finditer(r"^\.SUBCKT\s+(\S+)[^\n]*\n\*\.PININFO\s+([^\n]*)$", cdl_library_text, re.M | re.I):
+        directions[match.group(1)] = {pin: kind for pin, kind in (item.split(":") for item in match.group(2).split())}
+    if not directions:
+        raise ValueError("no PININFO lines in the cell library")
+    return directions
+
+
+def encoder(spice_text, library_text, directions):
+    """The cone of instances that drive the selects, as a subcircuit of its own."""
+    body = re.search(r"^\.subckt kokmod_logic\b[^\n]*\n(.*?)^\.ends", spice_text, re.M | re.S)
+    if not body:
+        raise ValueError("no kokmod_logic subcircuit")
+    ports = cell_ports(library_text)
+    driver = {}
+    instances = [line.split() for line in body.group(1).splitlines() if line.startswith("X")]
+    for fields in instances:
+        cell = fields[-1]
+        if cell not in directions or cell not in ports:
+            raise ValueError(f"no pin directions for {cell}")
+        for pin, node in zip(ports[cell], fields[1:-1]):
+            if directions[cell].get(pin) == "O":
+                driver[node] = fields
+    chosen, inputs, pending = [], set(), list(ENCODER_OUTPUTS)
+    while pending:
+        node = pending.pop()
+        if node in ENCODER_INPUTS or node in SUPPLIES:
+            inputs.add(node)
+            continue
+        if node not in driver:
+            raise ValueError(f"the encoder net {node} is neither driven nor an input")
+        fields = driver[node]
+        if fields in chosen:
+            continue
+        cell = fields[-1]
+        if cell.startswith("sky130_fd_sc_hd__df"):
+            raise ValueError(f"a register ({fields[0]}) lies between therm and the selects")
+        chosen.append(fields)
+        pending += [net for pin, net in zip(ports[cell], fields[1:-1]) if directions[cell].get(pin) == "I"]
+    lines = [f".subckt {ENCODER} {' '.join(ENCODER_INPUTS + ENCODER_OUTPUTS + SUPPLIES)}"]
+    lines += [" ".join(fields) for fields in instances if fields in chosen]
+    lines += [f"Cwire_{node} {node} vss {OUTPUT_WIRE_FF}f" for node in ENCODER_OUTPUTS]
+    lines.append(f".ends {ENCODER}")
+    return "\n".join(lines) + "\n"
+
+
+def cell_ports(library_text):
+    """Port order of every subcircuit in a SPICE library."""
+    return {match.group(1): match.group(2).split()
+            for match in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)$", library_text, re.M | re.I)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("json")
+    parser.add_argument("cdl", help="the flow's 6_final.cdl")
+    parser.add_argument("verilog", help="the flow's synthesised netlist, for the port order")
     parser.add_argument("top")
-    parser.add_argument("library")
+    parser.add_argument("library", help="the kit's cell SPICE")
+    parser.add_argument("pininfo", help="the kit's cell CDL, for the pin directions")
     parser.add_argument("output")
     args = parser.parse_args(argv)
-    netlist = json.loads(Path(args.json).read_text())
-    text = to_spice(netlist, args.top, Path(args.library).read_text())
-    header = "* Generated by kokmod/netlist.py from the Yosys netlist of rtl/kokmod_logic.sv\n"
-    Path(args.output).write_text(header + text)
+    ports = rtl_ports(Path(args.verilog).read_text(), args.top)
+    library = Path(args.library).read_text()
+    text = to_spice(Path(args.cdl).read_text(), ports, args.top, library)
+    cone = encoder(text, library, pin_directions(Path(args.pininfo).read_text()))
+    header = (f"* {args.top} as routed, written by OpenROAD write_cdl as {args.cdl}\n"
+              "* Node names, kit cells with junction areas and output wire loads by kokmod/netlist.py,\n"
+              f"* which also writes {ENCODER}, the cells of {args.top} that drive up and dn\n")
+    Path(args.output).write_text(header + cone + "\n" + text)
     return 0
 
 

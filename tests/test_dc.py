@@ -81,3 +81,62 @@ def test_deck_takes_the_code(tmp_path):
     assert ".param trimcode=1" in deck
     assert ".param trimcode=3" not in deck
     assert deck.index(".include header.spice") < deck.index(".include cells.spice") < deck.index("xdut")
+
+
+def test_signed_known_answer():
+    assert dc.signed([0, 0, 1, 0]) == 4
+    assert dc.signed([0, 0, 1, 1]) == -4
+    assert dc.signed([1, 1, 1, 1]) == -1
+    assert dc.signed([1, 0, 0, 0]) == 1
+
+
+def register_table(codes, shift=0, swap=False):
+    """Selects holding the codes in each phase, and code_a and code_b as the registers would drive them."""
+    times = dc.sample_times(count=len(codes))
+    time = np.arange(times[0] - 30e-9, times[-1] + 60e-9, 0.5e-9)
+    table = {"time": time}
+    phase_of = np.clip(np.searchsorted(times - 25e-9, time) - 1, 0, len(codes) - 1)
+    for unit in range(4):
+        table[f"v(xdut.up{unit + 1})"] = np.array([1.8 if codes[k] > unit else 0.0 for k in phase_of])
+        table[f"v(xdut.dn{unit + 1})"] = np.array([1.8 if -codes[k] > unit else 0.0 for k in phase_of])
+    code_a = np.zeros(len(time), dtype=int)
+    code_b = np.zeros(len(time), dtype=int)
+    phase = np.rint((times - 22.5e-9) / 50e-9).astype(int)
+    for k in range(1, len(codes)):
+        if phase[k] % 2 == 0:
+            rise = times[k] - 22.5e-9 + dc.CLK_RISE
+            later = time >= rise + 1e-9
+            first, second = (codes[k], codes[k - 1 + shift]) if swap else (codes[k - 1 + shift], codes[k])
+            code_a[later] = first
+            code_b[later] = second
+    for name, values in (("code_a", code_a), ("code_b", code_b)):
+        for bit in range(4):
+            table[f"v({name}{bit})"] = np.where((values & 15) >> bit & 1, 1.8, 0.0)
+    return table
+
+
+CODES = [0, 1, -2, 3, -4, 4, 2, -1, 0, -3, 1, 2]
+
+
+def test_output_errors_none_when_the_registers_follow():
+    assert dc.output_errors(register_table(CODES), dc.table_codes(register_table(CODES), dc.sample_times(count=len(CODES)), 0.9), 2, 0.9) == 0
+
+
+def test_output_errors_catch_swapped_and_late_registers():
+    for table in (register_table(CODES, swap=True), register_table(CODES, shift=-1)):
+        codes = dc.table_codes(table, dc.sample_times(count=len(CODES)), 0.9)
+        assert dc.output_errors(table, codes, 2, 0.9) > 0
+
+
+def test_output_errors_need_the_pins():
+    table = register_table(CODES)
+    del table["v(code_b3)"]
+    with pytest.raises(ValueError, match="code_b"):
+        dc.output_errors(table, CODES, 2, 0.9)
+
+
+def test_agree_known_answer_and_empty():
+    assert dc.agree_pct([0.5, 0.75], 0.6) == pytest.approx(2.5)
+    assert dc.agree_pct([0.5, 0.75], 0.65) == pytest.approx(2.5)
+    with pytest.raises(ValueError):
+        dc.agree_pct([], 0.6)

@@ -12,8 +12,11 @@ Every block is a transistor-level circuit, run at the three locked corners, at t
 (`make crossings`) and over ten fixed mismatch seeds where matching matters. The first integrator is
 drawn as the layout core by one klayout.db script, passes DRC and LVS, and settles in time
 extracted. A dc run on the extracted core takes 56 CPU minutes, so the whole-modulator benches still
-use its schematic. The model, the output
-registers and the logic flow are not built yet. `signoff/pending` lists them with every unmet row.
+use its schematic. A real-number model in Verilator takes its parameters from short block runs at
+each corner and mismatch seed and gives the SNDR rows. The logic (encoder and output registers) goes
+through the stock OpenROAD flow, and the transistor benches simulate the flow's netlist of the
+encoder. `signoff/pending` lists every unmet row with its best figure. The datasheet is
+doc/datasheet.md.
 
 ## Block diagram
 
@@ -28,7 +31,8 @@ registers and the logic flow are not built yet. `signoff/pending` lists them wit
                            +-------------------+-----------------+        | kokmod_quantizer       |
                                                |                          |  ping-pong passive sum |
  p1,p2,p1e,p2e,rst --> kokmod_dacdrv <--up/dn-- kokmod_logic <--t1..t8----|  bus, 8 StrongARM      |
-                                                                          +------------------------+
+                                     clk ---------->|     |                   +------------------------+
+                                                    +-----+--> code_a[3:0], code_b[3:0]
  trim0..2 ---> kokmod_bias ---> ib1 (ota1), ib2 (ota2), vcmo;   itest <--- 1/10 of the ota1 tail
 ```
 
@@ -43,9 +47,12 @@ registers and the logic flow are not built yet. `signoff/pending` lists them wit
 | rst | in | resets the integrators and the encoder, active high |
 | trim0, trim1, trim2 | in | bias trim code, static, trim0 is the LSB |
 | itest | analog out | 1/10 of the first OTA tail current (20 µA at target), for the production trim; hold it at 0.3 V on the tester and leave it at vss in use |
+| clk | clock in | output register clock, 10 MHz, rising 10 to 40 ns after p1 rises |
+| code_a[3:0], code_b[3:0] | out | the p1 and p2 decisions of one master period, two's complement -4 to +4, updated at each clk rise |
 
-The output registers (clk, code_a, code_b) are not built yet. In this cut the unit selects up1..4
-and dn1..4 inside kokmod are the output, and the benches read them there.
+The dc bench reads the unit selects inside the loop and holds the output pins to them (row
+dc_outputs). In the whole-modulator decks the output registers run as their RTL under ngspice's
+d_cosim with Icarus, and the encoder as the flow's kit cells.
 
 ## Results
 
@@ -125,17 +132,21 @@ Two commands set everything up and run:
 
 ```
 make dc      # the main job: the DC sweep at typical, printing the mean codes
-make test    # the tests of the measurement, trim and capacitor code
+make test    # the tests of the measurement, model, logic, trim and capacitor code
 ```
 
 `make dc` runs the whole modulator on transistors at dcin = -0.6, 0 and +0.6 FS, about half an
 hour of CPU for each input. `make blocks`, `make switch` and `make comparator` run the block and
 review benches, and `make crossings` runs each block's shortest bench at the crossed corners of
-sweeps/crossings.toml. `make layout` draws the first integrator. `make signoff` runs the whole
-sign-off of both configurations, as CI does.
+sweeps/crossings.toml. `make layout` draws the first integrator. `make model` builds the model,
+`make flow` runs the OpenROAD flow on the logic, and `make logic-bench` runs the Verilator bench
+and the Icarus reset test. `make signoff` runs the whole sign-off of both configurations, as CI
+does, and `make plots` redraws the datasheet's plots from the run folders it leaves.
 
-The project needs these tools on the PATH: ngspice 45, Yosys with read_slang, Magic, netgen,
-Python 3 with numpy, pytest and the klayout module, GNU make and patch, and `signoff`, the sign-off command of this machine. `signoff` judges every row of the
+The project needs these tools on the PATH: ngspice 45 with its d_cosim code model for Icarus,
+Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, Verilator, Icarus
+Verilog, Magic, netgen, Python 3 with numpy, pytest, matplotlib (plots only) and the klayout
+module, GNU make and patch, and `signoff`, the sign-off command of this machine. `signoff` judges every row of the
 specification on this project's benches. Only a run whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that what failed is all on `signoff/pending`.
 
@@ -144,11 +155,13 @@ SIGNOFF OPEN means that what failed is all on `signoff/pending`.
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit per block, and the top level kokmod.spice that only wires them |
-| rtl/ | the encoder, synthesised to sky130_fd_sc_hd cells by `make logic` |
+| rtl/ | the encoder and the output registers |
+| model/ | the real-number model of the loop and its testbench, for Verilator |
+| flow/ | the OpenROAD flow script, its configuration and the constraints of the logic |
 | benches/ | ngspice benches |
 | layout/ | the klayout.db script of the drawn first integrator, and its picture |
-| kokmod/ | capacitor table and capacitor draws, netlist writer, trim procedure, DC, comparator and block measurements |
+| kokmod/ | capacitor table and capacitor draws, the flow netlist's ngspice form, trim procedure, the model's block runs and spectrum, DC, comparator, logic, flow and block measurements, plots and the datasheet table |
 | tests/ | pytest, the inputs it reads (tests/cases/) and the planted faults (tests/faults/) |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | sweeps/ | the crossed corners, run outside CI |
-| doc/ | the design review and the design notes |
+| doc/ | the datasheet, the design review and the design notes, and the plots |

@@ -170,6 +170,42 @@ Figures name the run that made them. They are from the schematic unless they say
 - Cause: none in the sign-off. Its model set defines res_high_po_0p35 as the scalable res_high_po at w = 0.35, so the ota1 bench at tt_27C_1v80 gives the same figures to five digits with either name (`signoff sim`, schematic).
 - Fix: the schematics keep the scalable model, and the item was taken off `signoff/pending`.
 
+### Output registers as kit cells doubled the dc run's cost
+- Symptom: a 3 us slice of the dc deck at tt and +0.6 FS took 797 CPU seconds with the whole
+  synthesised logic (the encoder and twelve registers with clk, 52 cells) against 460 with the encoder
+  alone, 73 % more (both with ngspice's default threads, side by side), and 10115 time points against 9099.
+- Cause: the registers add about 300 MOSFETs to the 1,100 of the loop, and clk edges between the
+  phase edges add steps.
+- Fix: the output registers stay outside the loop, so the whole-modulator deck runs them as their RTL
+  under d_cosim with Icarus (benches/kokmod_outputs_cosim.inc), and only the encoder is kit cells.
+  The same slice then took 370 CPU seconds against 376 for the encoder alone (one thread each, side
+  by side), with 9772 time points.
+
+### XSPICE devices cut trtol for the whole deck
+- Symptom: the first co-simulated slice ran slower than the kit-cell one.
+- Cause: ngspice drops trtol to 1 for the whole transient as soon as an XSPICE device is present.
+- Fix: `.option xtrtol=7` keeps the deck's own trtol. The registers only sample the selects at clk
+  edges, and the dc bench checks their codes against the selects at every clk rise (dc_outputs).
+
+### Noise run of the OTA bench aborted
+- Symptom: the noise analysis added to the OTA1 bench for the model stopped with "Too many iterations
+  without convergence" and printed no total.
+- Cause: the noise analysis solves its own operating point without the gmin steps that the bench's
+  `op` uses, and the bench's `.save` list left the noise vectors out.
+- Fix: the model's copy of the bench sets `itl1=500 gminsteps=20 srcsteps=20` and `save all` before
+  `noise`, and then reads 215 uV rms at the OTA1 outputs at tt (10 kHz to 10 GHz, above the corner
+  of the gigaohm holders).
+
+### Thresholds out of order at half the seeds
+- Symptom: at tt, five of the first ten sndr samples stopped with thresholds that do not rise with
+  the comparator (`signoff sim signoff/kokmod.toml sndr --corner tt_27C_1v80`).
+- Cause: with 17.5 mV of offset sigma on a 50 mV step, neighbouring thresholds swap. In sample 2 the
+  fifth and sixth read 92.3 and 82.9 mV at v2 on both networks, so the crossing is the comparators'
+  own and not the search's.
+- Fix: the encoder counts the decisions, so the model takes the thresholds in whatever order they
+  come, and the sndr bench prints how many neighbours are crossed. The offsets themselves are left
+  to the calibrated quantizer.
+
 ## Run time
 
 The budget is 20 CPU minutes for one dc run at the slow corner (T9 of doc/design_review.rst), and
