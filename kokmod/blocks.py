@@ -26,15 +26,19 @@ SEARCH_EDITS = {".param ramp=0 span=0.6 periods=40": ".param ramp=0 span=0.5 per
 DECISION_RUN = "* DECISION FOR 1 MV ON COMPARATOR 5"
 
 # The OTA benches without their output-range sweep and common-mode loops, with a noise run added.
+# The noise run goes first: its own operating point then starts as the bench's does and lands on the
+# same state, where after the other analyses it failed or found another one at some seeds. It takes
+# the first operating-point and AC plot names, so the bench's first AC plot becomes ac2.
 OTA_CUTS = (("* OUTPUT RANGE", "* DIFFERENTIAL LOOP, VOLTAGE INJECTION"),
             ("* CM LOOP, CONTROL NODE FORCED", "* DC GAIN"))
+FIRST_ANALYSIS = "* OPERATING POINT\nop\n"
 NOISE_RUN = ["* OUTPUT NOISE ABOVE THE HOLDERS' CORNER",
              "alter @vdiff[acmag] = 1",
-             "option itl1=500 gminsteps=20 srcsteps=20",
              "save all",
              "noise v(outp,outn) vdiff dec 10 10k 10g",
              "let onoise_v = onoise_total",
-             'echo "onoise_v = $&onoise_v"']
+             'echo "onoise_v = $&onoise_v"',
+             "setplot const"]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
@@ -70,7 +74,12 @@ def ota_body(body, code, noise):
     for start, stop in OTA_CUTS:
         body = cut(body, start, stop)
     if noise:
-        body = body.replace("\n.endc", "\n" + "\n".join(NOISE_RUN) + "\n.endc", 1)
+        if FIRST_ANALYSIS not in body:
+            raise ValueError("the OTA bench no longer starts with its operating point")
+        if "ac2" in body or "ac1" not in body:
+            raise ValueError("the OTA bench no longer names its first AC plot ac1 alone")
+        body = body.replace("ac1", "ac2")
+        body = body.replace(FIRST_ANALYSIS, "\n".join(NOISE_RUN) + "\n" + FIRST_ANALYSIS, 1)
     return body
 
 

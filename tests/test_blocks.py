@@ -126,3 +126,15 @@ def test_noise_estimate_known_answer():
 def test_dc_error_known_answer_and_sign():
     assert sndr.dc_error_pct(0.61, 0.6) == pytest.approx(1.0)
     assert sndr.dc_error_pct(-0.61, -0.6) == pytest.approx(-1.0)
+
+
+def test_noise_run_goes_first_and_the_ac_plots_follow():
+    body = (blocks.ROOT / "benches" / "ota1.sp").read_text().split("\n", 1)[1]
+    edited = blocks.ota_body(body, 5, noise=True)
+    assert edited.index("noise v(outp,outn)") < edited.index("\nop\n")
+    assert "ac1" not in edited and "ac2.tv" in edited
+    assert ".param trimcode=5" in edited and "dc vdiff" not in edited
+    plain = blocks.ota_body(body, 3, noise=False)
+    assert "noise v(" not in plain and "ac1.tv" in plain
+    with pytest.raises(ValueError, match="operating point"):
+        blocks.ota_body(body.replace("* OPERATING POINT\nop\n", "op\n"), 3, noise=True)

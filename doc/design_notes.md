@@ -187,14 +187,19 @@ Figures name the run that made them. They are from the schematic unless they say
 - Fix: `.option xtrtol=7` keeps the deck's own trtol. The registers only sample the selects at clk
   edges, and the dc bench checks their codes against the selects at every clk rise (dc_outputs).
 
-### Noise run of the OTA bench aborted
-- Symptom: the noise analysis added to the OTA1 bench for the model stopped with "Too many iterations
-  without convergence" and printed no total.
-- Cause: the noise analysis solves its own operating point without the gmin steps that the bench's
-  `op` uses, and the bench's `.save` list left the noise vectors out.
-- Fix: the model's copy of the bench sets `itl1=500 gminsteps=20 srcsteps=20` and `save all` before
-  `noise`, and then reads 215 uV rms at the OTA1 outputs at tt (10 kHz to 10 GHz, above the corner
-  of the gigaohm holders).
+### Noise run of the OTA bench aborted or found another state
+- Symptom: the noise analysis added to the OTA1 bench for the model first stopped with "Too many
+  iterations without convergence". With stronger operating-point options it ran, but in the
+  clean-clone CI of commit 0e79a91 it failed at tt, seed 7, and the OTA1 output noise of the other
+  seeds ranged from 85 to 917 uV where the gain of every seed was 69.0 to 69.6 dB.
+- Cause: the noise analysis solves its own operating point. After the bench's AC runs it starts
+  from another state, and the gigaohm holders and the common-mode control node leave more than one
+  solution, so it failed or landed on a different one at some seeds.
+- Fix: the noise run is the first analysis of the model's copy of the bench, so its operating point
+  starts as the bench's own does. Re-run on the decks of all 40 sndr and dc runs of that CI, every
+  one converged, with 223 uV (tt, all seeds within 0.5 %), 180 uV (ss) and 266 uV (ff), and the
+  gain and the loop gain equal to the ota1 bench's (57.5 MHz, 72.9 degrees at tt). The noise run
+  takes the first AC plot name, so the copy renames the bench's ac1 to ac2.
 
 ### Thresholds out of order at half the seeds
 - Symptom: at tt, five of the first ten sndr samples stopped with thresholds that do not rise with
@@ -253,6 +258,15 @@ Measured on this machine with ngspice 45, one thread per run:
   (`signoff sim`, commit 8e51478, two worktrees side by side): 34.2 CPU minutes against 36.3, 6 %
   less. The code sequence left the 1 ns run's after 8 codes, and the error read +0.06 % FS against
   +0.25 %. The saving is far from the budget and the codes do not agree, so the bench keeps 1 ns.
+- With the output registers under d_cosim and the model's block runs added, one `signoff sim` dc run
+  each (commit 0e79a91's tree less the flow's encoder, which was then still a plain synthesis)
+  took 30.3 and 30.5 CPU minutes in the transistor run at tt, +0.6 and -0.6 FS, and 34.4 at ss,
+  +0.6 FS. The model's block runs add about 2.5 CPU minutes to each dc run.
+- A sample of the sndr bench (`signoff sim signoff/kokmod.toml sndr --corner tt_27C_1v80`, ten
+  seeds, four at a time) took 2.1 to 2.7 CPU minutes against the 2-minute budget: about 20 s for
+  the production trim sweep, 90 s for the comparator search, 10 s for the capacitor and OTA runs
+  with 3 s of model files each, and 0.3 s for the model itself. The search is already cut to a
+  20-period ramp and five bisection rounds.
 - Levers not yet tried: removing the set-reset latches behind the comparators and merging the zero
   and reset plate switches in the DAC drivers. The quantizer is to be redesigned for its offset
   calibration, and the run time will be measured again on that design, so the item stays on
