@@ -5,7 +5,7 @@ CELL_CDL = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
 CONFIG = signoff/kokmod.toml
 CORNERS = tt_27C_1v80 ss_m40C_1v62 ff_85C_1v98
 
-.PHONY: all flow logic layout test dc signoff switch comparator blocks crossings plots
+.PHONY: all flow logic layout test dc signoff switch comparator blocks crossings plots datasheet
 
 all: logic layout model
 
@@ -107,3 +107,8 @@ plots: build/layout/kokmod_int1.gds
 	$(PYTHON) -m kokmod.plots trim $(SPEC) "trim steps at 27 C and 1.8 V, schematic, $(RUN)" doc/plots/trim_steps.png
 	$(PYTHON) -m kokmod.plots spectrum $(SPEC)/sndr/tt_27C_1v80 "output spectrum, -2 dBFS, model at tt_27C_1v80, $(RUN)" doc/plots/spectrum_tt.png
 	$(PYTHON) -m kokmod.plots levels $(SPEC)/sndr/tt_27C_1v80 "SNDR against input level, model at tt_27C_1v80, $(RUN)" doc/plots/sndr_levels_tt.png
+
+# DATASHEET TABLES, FROM THE SAME RUN
+datasheet:
+	$(PYTHON) -m kokmod.datasheet build/signoff/kokmod/spec/values.csv "$(RUN)"
+	$(PYTHON) -m kokmod.datasheet build/signoff/kokmod_int1/spec/values.csv "$(RUN)" --config signoff/kokmod_int1.toml

@@ -8,9 +8,13 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("tt_27C_1v80", "ss_m40C_1v62", "ff_85C_1v98")
-MODEL_BENCHES = ("sndr",)
-BEGIN = "<!-- table written by kokmod/datasheet.py -->"
+SOURCES = {"sndr": "model", "logic": "RTL", "flow": "routed logic"}
+NETLISTS = {"layout": "extracted"}
 END = "<!-- end of table -->"
+
+
+def begin(config):
+    return f"<!-- table of {config}, written by kokmod/datasheet.py -->"
 
 
 # INPUTS
@@ -79,9 +83,9 @@ def cell(row, entries):
 
 def source(row, entries):
     bench = row["figure"].split(".")[0]
-    if bench in MODEL_BENCHES:
-        return "model"
-    kinds = sorted({netlist for _, _, netlist in entries})
+    if bench in SOURCES:
+        return SOURCES[bench]
+    kinds = sorted({NETLISTS.get(netlist, netlist) for _, _, netlist in entries})
     return ", ".join(kinds) if kinds else ""
 
 
@@ -107,11 +111,11 @@ def table(rows, values, run):
     return "\n".join(lines)
 
 
-def replace_table(text, new):
-    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.S)
+def replace_table(text, new, config):
+    pattern = re.compile(re.escape(begin(config)) + r".*?" + re.escape(END), re.S)
     if not pattern.search(text):
-        raise ValueError("the datasheet has no table markers")
-    return pattern.sub(lambda _: f"{BEGIN}\n{new}\n{END}", text)
+        raise ValueError(f"the datasheet has no table markers for {config}")
+    return pattern.sub(lambda _: f"{begin(config)}\n{new}\n{END}", text)
 
 
 def main(argv=None):
@@ -123,7 +127,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     text = table(rows_of(args.config), read_values(args.values), args.run)
     path = Path(args.datasheet)
-    path.write_text(replace_table(path.read_text(), text))
+    path.write_text(replace_table(path.read_text(), text, args.config))
     return 0
 
 

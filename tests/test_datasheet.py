@@ -29,6 +29,7 @@ def test_table_names_corner_worst_and_source(tmp_path):
     assert "-7.3 (missed)" in sndr_line and sndr_line.endswith("| model |")
     power_line = next(line for line in text.splitlines() if line.startswith("| power "))
     assert "+2.42" in power_line and "schematic" in power_line
+    assert datasheet.source({"figure": "settle.time_ns"}, [("ss_m40C_1v62", 26.1, "layout")]) == "extracted"
     assert "no figure" in next(line for line in text.splitlines() if line.startswith("| trim "))
     assert "a test run" in text
 
@@ -47,10 +48,11 @@ def test_garbled_or_missing_values_fail(tmp_path):
 
 
 def test_markers_are_needed():
-    assert datasheet.replace_table(f"a\n{datasheet.BEGIN}\nold\n{datasheet.END}\nb", "new") == \
-        f"a\n{datasheet.BEGIN}\nnew\n{datasheet.END}\nb"
+    begin = datasheet.begin("signoff/x.toml")
+    assert datasheet.replace_table(f"a\n{begin}\nold\n{datasheet.END}\nb", "new", "signoff/x.toml") == \
+        f"a\n{begin}\nnew\n{datasheet.END}\nb"
     with pytest.raises(ValueError):
-        datasheet.replace_table("no markers", "new")
+        datasheet.replace_table(f"a\n{begin}\nold\n{datasheet.END}\nb", "new", "signoff/y.toml")
 
 
 def test_rows_of_the_configuration_include_the_locked_limits():

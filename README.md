@@ -57,17 +57,18 @@ d_cosim with Icarus, and the encoder as the flow's kit cells.
 ## Results
 
 Figures are from the schematic, apart from the column of the extracted core (kokmod_int1 drawn and
-extracted, the rest schematic, one `signoff sim` or `signoff run` each, blank where not run). The dc,
-settle, switch and comparator rows come from the clean-clone `.ci/run` of commit 25f7e5a (the dc
-bench at 0 FS read 0.00 % at every corner), and the other block rows, and the switch at tt and ss,
-from `signoff sim` runs of each bench at each corner on the same circuits. The block
+extracted, the rest schematic, one `signoff sim` or `signoff run` each, blank where not run). The dc
+and settle rows come from the clean-clone `.ci/run` of commit dacc357 (the dc bench at 0 FS read
+0.00 % at every corner), the switch and comparator rows from that of commit 25f7e5a on the same
+circuits, and the other block rows, and the switch at tt and ss, from `signoff sim` runs of each
+bench at each corner. The block
 benches run at trim code 3, and "at trim" repeats them at the code that the production trim selects
 for that process corner (5 at ss, 1 at ff). The dc and settle benches run the production trim
 themselves first, as the part ships, and settle also prints its untrimmed figure at code 3.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ff_85C_1v98 | Extracted core | Bench |
 |---|---|---|---|---|---|---|
-| DC error at -0.6, +0.6 FS | ≤ 1 % FS | +0.04, -0.04 % (code 3) | -0.25, +0.25 % (code 5) | +0.14, +0.06 % (code 1) | -0.33 % at +0.6 FS, tt (code 3), plate shorts | dc |
+| DC error at -0.6, +0.6 FS | ≤ 1 % FS | +0.04, -0.04 % (code 3) | -0.16, +0.16 % (code 5) | +0.14, +0.06 % (code 1) | -0.33 % at +0.6 FS, tt (code 3), plate shorts | dc |
 | Supply power while converting | ≤ 3.6 mW at tt | 1.18 mW | 0.92 mW | 1.48 mW | 1.17 mW at +0.6 FS, tt, plate shorts | dc |
 | OTA1 DC gain | ≥ 60 dB | 69.3 dB | 70.7 dB, 72.1 dB at trim | 67.3 dB, 66.1 dB at trim |  | ota1 |
 | OTA1 phase margin | ≥ 60° | 73.0° | 74.4°, 74.8° at trim | 72.0°, 71.6° at trim |  | ota1 |
@@ -93,6 +94,33 @@ The mismatch rows run ten fixed seeds at each corner:
 OTA2's offset reads 3.28 mV sigma over ten seeds at tt (printed, no row). The capacitor bench
 (`signoff sim signoff/kokmod.toml caps --samples 10`) prints Cs1/Cf1, Cs2/Cf2 and the spread of each
 DAC unit of both integrators for every seed, for the model.
+
+### Model, logic and flow
+
+The sndr bench runs, at each corner and seed, the capacitor deck, OTA1 and OTA2 in their
+networks (OTA1 with a noise run) and the comparator search, and then the model for a -2 dBFS tone
+at 149.8 kHz, 65,536 samples after 1,024 settling samples. The figures below are from the clean-clone `.ci/run` of commit dacc357, model for the SNDR rows and
+schematic for the rest.
+
+| Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ff_85C_1v98 | Bench |
+|---|---|---|---|---|---|
+| SNDR, -2 dBFS, each seed | ≥ 62 dB | 55.0 to 63.7 dB, 4 of 10 seeds met (missed) | 57.4 to 65.1 dB, 7 of 10 met (missed) | 56.6 to 62.9 dB, 2 of 10 met (missed) | sndr |
+| SFDR, -2 dBFS, each seed | printed | 56.0 to 75.6 dB | 58.4 to 82.6 dB | 58.5 to 74.9 dB | sndr |
+| SNDR and SFDR without mismatch | ≥ 62 dB; stretch 65 and 75 dB at tt | NOMINAL_TT | NOMINAL_SS | NOMINAL_FF | sndr |
+| Model mean code against the input, each seed, worst of three inputs | ≤ 1 % FS | 0.64 % | 0.84 % | 0.64 % | sndr |
+| Model mean code against the transistors' at -0.6, 0, +0.6 FS | ≤ 1 % FS | 0.10 % | 0.10 % | 0.20 % | dc |
+| Output codes at the clk rises against the unit selects, 256 codes | 0 | 0 at every input | 0 at every input | 0 at every input | dc |
+| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 (35,982 checks, clk at 10, 20 and 40 ns into p1) | | | logic |
+| Setup and hold slack of the routed logic, router violations | ≥ 0, ≥ 0, 0 | 0.15 ns, 0.10 ns, 0 (ss and ff cell corners at -40 C) | | | flow |
+
+The noise parts that the model adds to each sample are estimates: kT/C from the capacitor run's
+values and OTA1's output noise from .noise in its network (10 kHz to 10 GHz), referred to the
+input. At tt they are 330 uV (kT/C) and 368 uV (OTA1) rms a sample, input-referred and differential,
+which leaves the nominal loop at 65.0 dB against 66.0 dB for the ideal one. The worst seeds miss
+62 dB because of the comparator offsets (sigma 17.5 mV on a 50 mV step): in half the seeds two
+neighbouring thresholds are crossed. Their calibration comes with the next revision of the
+quantizer, and the row stands on `signoff/pending` until then. A sample of the sndr bench took 2.9
+to 3.7 CPU minutes in this CI, against a budget of 2.
 
 The OTA1 offset bounds follow from each corner's nominal dc error: each +1 mV of offset moves the
 mean code by -0.325 % FS, through the noise gain of 2.6 from OTA1's input to the modulator input.

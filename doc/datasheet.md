@@ -80,7 +80,12 @@ Every row of the specification and of the project's configuration, worst value a
 with its margin. Rows judged as a statistic over seeds are left out of this table and given in the
 README with their spread.
 
-<!-- table written by kokmod/datasheet.py -->
+<!-- table of signoff/kokmod.toml, written by kokmod/datasheet.py -->
+<!-- end of table -->
+
+The drawn first integrator is judged alone on its extracted layout (signoff/kokmod_int1.toml):
+
+<!-- table of signoff/kokmod_int1.toml, written by kokmod/datasheet.py -->
 <!-- end of table -->
 
 ## Plots

@@ -267,6 +267,11 @@ Measured on this machine with ngspice 45, one thread per run:
   the production trim sweep, 90 s for the comparator search, 10 s for the capacitor and OTA runs
   with 3 s of model files each, and 0.3 s for the model itself. The search is already cut to a
   20-period ramp and five bisection rounds.
+- In the clean-clone `.ci/run` of commit dacc357 (the output registers under d_cosim, the flow's
+  encoder, and the model's block runs in each dc run and in 33 sndr runs) the dc command's
+  transistor run took 32.5 to 36.1 CPU minutes at tt, 34.6 to 41.6 at ss and 31.0 to 39.8 at ff,
+  and an sndr sample 2.9 to 3.7. The whole `.ci/run` took about 100 minutes, and the first of the
+  two clean-clone runs of this revision (commit 0e79a91) 94.
 - Levers not yet tried: removing the set-reset latches behind the comparators and merging the zero
   and reset plate switches in the DAC drivers. The quantizer is to be redesigned for its offset
   calibration, and the run time will be measured again on that design, so the item stays on
