@@ -106,7 +106,7 @@ schematic for the rest.
 |---|---|---|---|---|---|
 | SNDR, -2 dBFS, each seed | ≥ 62 dB | 55.0 to 63.7 dB, 4 of 10 seeds met (missed) | 57.4 to 65.1 dB, 7 of 10 met (missed) | 56.6 to 62.9 dB, 2 of 10 met (missed) | sndr |
 | SFDR, -2 dBFS, each seed | printed | 56.0 to 75.6 dB | 58.4 to 82.6 dB | 58.5 to 74.9 dB | sndr |
-| SNDR and SFDR without mismatch | ≥ 62 dB; stretch 65 and 75 dB at tt | NOMINAL_TT | NOMINAL_SS | NOMINAL_FF | sndr |
+| SNDR and SFDR without mismatch | ≥ 62 dB; stretch 65 and 75 dB at tt | 64.98 and 82.9 dB (stretch SNDR missed by 0.02 dB) | 66.6 and 86.4 dB | 64.7 and 82.7 dB | sndr |
 | Model mean code against the input, each seed, worst of three inputs | ≤ 1 % FS | 0.64 % | 0.84 % | 0.64 % | sndr |
 | Model mean code against the transistors' at -0.6, 0, +0.6 FS | ≤ 1 % FS | 0.10 % | 0.10 % | 0.20 % | dc |
 | Output codes at the clk rises against the unit selects, 256 codes | 0 | 0 at every input | 0 at every input | 0 at every input | dc |
@@ -116,11 +116,11 @@ schematic for the rest.
 The noise parts that the model adds to each sample are estimates: kT/C from the capacitor run's
 values and OTA1's output noise from .noise in its network (10 kHz to 10 GHz), referred to the
 input. At tt they are 330 uV (kT/C) and 368 uV (OTA1) rms a sample, input-referred and differential,
-which leaves the nominal loop at 65.0 dB against 66.0 dB for the ideal one. The worst seeds miss
+which leaves the nominal loop at 64.98 dB at tt against 66.0 dB for the ideal one. The worst seeds miss
 62 dB because of the comparator offsets (sigma 17.5 mV on a 50 mV step): in half the seeds two
 neighbouring thresholds are crossed. Their calibration comes with the next revision of the
 quantizer, and the row stands on `signoff/pending` until then. A sample of the sndr bench took 2.9
-to 3.7 CPU minutes in this CI, against a budget of 2.
+to 3.7 CPU minutes in this CI, against a budget of 2, and the whole CI took 111 minutes.
 
 The OTA1 offset bounds follow from each corner's nominal dc error: each +1 mV of offset moves the
 mean code by -0.325 % FS, through the noise gain of 2.6 from OTA1's input to the modulator input.
@@ -152,7 +152,7 @@ neighbours: ib1 at the lowest current that a trimmed bias gives at the temperatu
 1.8 kΩ and 323 fF, and the second integrator's two sampling paths as kit switches and 37-unit MIM
 capacitors. Extracted, the core settles in 26.10 ns at -40 °C and 22.87 ns at 85 °C
 (ss_m40C_1v62), and signoff/kokmod_int1.toml ends SIGNOFF PASS in the clean-clone `.ci/run` of
-commit 25f7e5a.
+commit dacc357.
 
 ## Use
 

@@ -81,11 +81,80 @@ with its margin. Rows judged as a statistic over seeds are left out of this tabl
 README with their spread.
 
 <!-- table of signoff/kokmod.toml, written by kokmod/datasheet.py -->
+| Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ff_85C_1v98 | Margin | From |
+|---|---|---|---|---|---|---|
+| dc_typical | ≤ 1 % FS | 0.0391 (worst of 3) |  |  | +0.9609 | schematic |
+| dc | ≤ 1 % FS | 0.0391 (worst of 3) | 0.1563 (worst of 3) | 0.1367 (worst of 3) | +0.8437 | schematic |
+| power | ≤ 3.6 mW | 1.177 (worst of 3) |  |  | +2.423 | schematic |
+| settle | ≤ 40 ns |  | 31.04 (worst of 2) |  | +8.963 | schematic |
+| ota1_gain | ≥ 60 dB | 69.28 | 70.73 | 67.33 | +7.332 | schematic |
+| ota1_pm | ≥ 60 deg | 72.95 | 74.38 | 72.04 | +12.04 | schematic |
+| ota1_cmfb_pm | ≥ 60 deg | 85.72 | 84.49 | 87.64 | +24.49 | schematic |
+| ota2_gain | ≥ 60 dB | 67.11 | 67.38 | 65.77 | +5.77 | schematic |
+| ota2_pm | ≥ 60 deg | 89.86 | 90.66 | 89.65 | +29.65 | schematic |
+| ota2_cmfb_pm | ≥ 60 deg | 85.31 | 76.37 | 86.01 | +16.37 | schematic |
+| startup | ≤ 12 us | 7.61 | 8.862 | 6.873 | +3.138 | schematic |
+| trim | -6 to 6 % | -0.652 | 3.883 | -2.023 | +2.117 | schematic |
+| sndr | ≥ 62 dB | 55.03 (worst of 10) | 57.37 (worst of 10) | 56.55 (worst of 10) | -6.974 (missed) | model |
+| agree | ≤ 1 % FS | 0.0977 (worst of 3) | 0.0977 (worst of 3) | 0.1953 (worst of 3) | +0.8047 | schematic |
+| sndr_stretch (stretch) | ≥ 65 dB | 64.98 |  |  | -0.02 (missed) | model |
+| sfdr_stretch (stretch) | ≥ 75 dB | 82.88 |  |  | +7.88 | model |
+| logic_bench | ≤ 0 | 0 |  |  | +0 | RTL |
+| logic_reset | ≤ 0 | 0 |  |  | +0 | RTL |
+| setup_slack | ≥ 0 ns | 0.1516 |  |  | +0.1516 | routed logic |
+| hold_slack | ≥ 0 ns | 0.0966 |  |  | +0.0966 | routed logic |
+| route_violations | ≤ 0 | 0 |  |  | +0 | routed logic |
+| trim_code_ss | 5 to 5 |  | 5 |  | +0 | schematic |
+| trim_code_ff | 1 to 1 |  |  | 1 | +0 | schematic |
+| ota1_gain_trimmed_ss | ≥ 60 dB |  | 72.05 |  | +12.05 | schematic |
+| ota1_pm_trimmed_ss | ≥ 60 deg |  | 74.82 |  | +14.82 | schematic |
+| ota1_cmfb_pm_trimmed_ss | ≥ 60 deg |  | 85.35 |  | +25.35 | schematic |
+| ota2_gain_trimmed_ss | ≥ 60 dB |  | 68.51 |  | +8.514 | schematic |
+| ota2_pm_trimmed_ss | ≥ 60 deg |  | 91.08 |  | +31.08 | schematic |
+| ota2_cmfb_pm_trimmed_ss | ≥ 60 deg |  | 77.23 |  | +17.23 | schematic |
+| startup_trimmed_ss | ≤ 12 us |  | 8.87 |  | +3.13 | schematic |
+| ota1_gain_trimmed_ff | ≥ 60 dB |  |  | 66.06 | +6.06 | schematic |
+| ota1_pm_trimmed_ff | ≥ 60 deg |  |  | 71.58 | +11.58 | schematic |
+| ota1_cmfb_pm_trimmed_ff | ≥ 60 deg |  |  | 87.81 | +27.81 | schematic |
+| ota2_gain_trimmed_ff | ≥ 60 dB |  |  | 65.23 | +5.234 | schematic |
+| ota2_pm_trimmed_ff | ≥ 60 deg |  |  | 89.29 | +29.29 | schematic |
+| ota2_cmfb_pm_trimmed_ff | ≥ 60 deg |  |  | 85.44 | +25.44 | schematic |
+| startup_trimmed_ff | ≤ 12 us |  |  | 6.909 | +5.091 | schematic |
+| settle_untrimmed (stretch) | ≤ 40 ns |  | 36.08 (worst of 2) |  | +3.925 | schematic |
+| ota1_offset_tt | -2.65 to 2.95 mV | 1.511 (worst of 10) |  |  | +1.439 | schematic |
+| ota1_offset_ss | -2.29 to 2.29 mV |  | 1.542 (worst of 10) |  | +0.7475 | schematic |
+| ota1_offset_ff | -2.65 to 2.95 mV |  |  | 1.468 (worst of 10) | +1.482 | schematic |
+| trim_mismatch | -6 to 6 % | -3.362 (worst of 10) | -4.439 (worst of 10) | -4.318 (worst of 10) | +1.561 | schematic |
+| comparator_step | ≥ 50 mV |  |  |  | no figure |  |
+| comparator_decision | ≤ 2 ns |  |  |  | no figure |  |
+| comparator_current | ≤ 50 uA |  |  |  | no figure |  |
+| dc_outputs | ≤ 0 | 0 (worst of 3) | 0 (worst of 3) | 0 (worst of 3) | +0 | schematic |
+| sndr_nominal | ≥ 62 dB | 64.98 | 66.56 | 64.65 | +2.652 | model |
+| model_dc | ≤ 1 % FS | 0.6445 (worst of 10) | 0.8398 (worst of 10) | 0.6445 (worst of 10) | +0.1602 | model |
+| startup_kick | ≤ 1 nA | 0.00028 | 3.608e-07 | 0.01316 | +0.9868 | schematic |
+| startup_kick_cold | ≤ 1 nA | 9.979e-07 |  | 2.215e-06 | +1 | schematic |
+| startup_cold | ≤ 12 us | 7.219 |  | 7.16 | +4.781 | schematic |
+| switch_oxide | ≤ 1.98 V |  |  | 1.993 | -0.0126 (missed) | schematic |
+| switch_oxide_cold | ≤ 1.98 V | 1.997 |  | 1.993 | -0.01664 (missed) | schematic |
+| comparator_step_hot_low | ≥ 50 mV |  | 47.29 | 46.36 | -3.642 (missed) | schematic |
+| comparator_decision_hot_low | ≤ 2 ns |  | 2.067 |  | -0.06697 (missed) | schematic |
+
+Values from the clean-clone CI of commit dacc357. Each cell is the worst value at that corner over its inputs, temperatures and seeds; the margin is the worst over all corners.
 <!-- end of table -->
+
+A row without a figure had a run at some corner or seed that gave no value (the comparator bench at
+ss). Those rows, and every missed one, stand on `signoff/pending` with the figures that were
+measured. The sndr row's worst seeds miss because of the comparator offsets, which the next
+revision of the quantizer calibrates.
 
 The drawn first integrator is judged alone on its extracted layout (signoff/kokmod_int1.toml):
 
 <!-- table of signoff/kokmod_int1.toml, written by kokmod/datasheet.py -->
+| Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ff_85C_1v98 | Margin | From |
+|---|---|---|---|---|---|---|
+| settle | ≤ 40 ns |  | 26.1 (worst of 2) |  | +13.9 | extracted |
+
+Values from the clean-clone CI of commit dacc357. Each cell is the worst value at that corner over its inputs, temperatures and seeds; the margin is the worst over all corners.
 <!-- end of table -->
 
 ## Plots

@@ -270,8 +270,8 @@ Measured on this machine with ngspice 45, one thread per run:
 - In the clean-clone `.ci/run` of commit dacc357 (the output registers under d_cosim, the flow's
   encoder, and the model's block runs in each dc run and in 33 sndr runs) the dc command's
   transistor run took 32.5 to 36.1 CPU minutes at tt, 34.6 to 41.6 at ss and 31.0 to 39.8 at ff,
-  and an sndr sample 2.9 to 3.7. The whole `.ci/run` took about 100 minutes, and the first of the
-  two clean-clone runs of this revision (commit 0e79a91) 94.
+  and an sndr sample 2.9 to 3.7. The whole `.ci/run` took 111 minutes, and the first of the two
+  clean-clone runs of this revision (commit 0e79a91) 94.
 - Levers not yet tried: removing the set-reset latches behind the comparators and merging the zero
   and reset plate switches in the DAC drivers. The quantizer is to be redesigned for its offset
   calibration, and the run time will be measured again on that design, so the item stays on
