@@ -117,7 +117,7 @@ The noise parts that the model adds to each sample are estimates: kT/C from the 
 values and OTA1's output noise from .noise in its network (10 kHz to 10 GHz), referred to the
 input. At tt they are 330 uV (kT/C) and 368 uV (OTA1) rms a sample, input-referred and differential,
 which leaves the nominal loop at 64.98 dB at tt against 66.0 dB for the ideal one. The worst seeds miss
-62 dB because of the comparator offsets (sigma 17.5 mV on a 50 mV step): in half the seeds two
+62 dB because of the comparator offsets (sigma 17.5 mV on a 50 mV step): in four seeds of ten two
 neighbouring thresholds are crossed. Their calibration comes with the next revision of the
 quantizer, and the row stands on `signoff/pending` until then. A sample of the sndr bench took 2.9
 to 3.7 CPU minutes in this CI, against a budget of 2, and the whole CI took 111 minutes.
