@@ -5,7 +5,7 @@ CELL_CDL = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
 CONFIG = signoff/kokmod.toml
 CORNERS = tt_27C_1v80 ss_m40C_1v62 ff_85C_1v98
 
-.PHONY: all flow logic layout test dc signoff switch comparator blocks crossings plots datasheet
+.PHONY: all flow logic layout test dc dc-extracted signoff switch comparator blocks crossings plots datasheet
 
 all: logic layout model
 
@@ -82,6 +82,16 @@ blocks: logic
 	for corner in $(CORNERS); do \
 	  for bench in ota1 ota2 startup settle; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
 	done
+
+# THE DC BENCH ON THE EXTRACTED FIRST INTEGRATOR, RESULTS RECORDED IN doc/design_notes.md
+# 30 to 35 CPU minutes a run: the three inputs at tt, then -0.6 FS at ss and ff (sweeps/dc_extracted.toml).
+# Both runs go ahead, and the target fails if either one misses.
+dc-extracted: logic layout
+	signoff sim sweeps/dc_extracted.toml dc --corner tt_27C_1v80 --at dcin=-0.6,0,0.6 --out build/dc_extracted/tt; \
+	typical=$$?; \
+	signoff sim sweeps/dc_extracted.toml dc --corner ss_m40C_1v62,ff_85C_1v98 --at dcin=-0.6 --out build/dc_extracted/corners; \
+	corners=$$?; \
+	[ $$typical -eq 0 ] && [ $$corners -eq 0 ]
 
 # CROSSED CORNERS, EACH BLOCK'S SHORTEST BENCH, RESULTS RECORDED IN doc/design_notes.md
 CROSSINGS = ss_85C_1v62 ff_85C_1v62 ff_m40C_1v98 tt_m40C_1v98 ss_m40C_1v62_rclow ff_85C_1v98_rchigh

@@ -162,9 +162,10 @@ def resistor(x, length, nets):
 
 # CAPACITORS
 
-def capacitor(x, y, columns, rows, count, top_net, bottom_net, up, side=UNIT, ring=False):
+def capacitor(x, y, columns, rows, count, top_net, bottom_net, up, side=UNIT, ring=False, mirrored=False):
     """Units on one bottom plate and one top plate, terminals at y, the array above (up) or below it.
-    A ring of dummy units, shorted to the bottom plate, can surround the array."""
+    A ring of dummy units, shorted to the bottom plate, can surround the array. The top plate's
+    terminal and strap sit at the right end, or at the left end when mirrored."""
     pitch = side + 0.84
     sign = 1 if up else -1
     edge = 0.84 if ring else 0.14
@@ -183,8 +184,9 @@ def capacitor(x, y, columns, rows, count, top_net, bottom_net, up, side=UNIT, ri
             via3(ux + side / 2, uy + sign * side / 2)
             placed += 1
         middle = near + sign * (r * pitch + side / 2)
-        rect(MET4, x0 + side / 2, middle - 0.3, x2, middle + 0.3)
-    rect(MET4, x2 - 0.6, near, x2, near + sign * ((count - 1) // columns * pitch + side))
+        rect(MET4, x0 if mirrored else x0 + side / 2, middle - 0.3, x2 - side / 2 if mirrored else x2, middle + 0.3)
+    strap = x0 if mirrored else x2 - 0.6
+    rect(MET4, strap, near, strap + 0.6, near + sign * ((count - 1) // columns * pitch + side))
 
     # DUMMY RING
     for r in range(-1, rows + 1) if ring else ():
@@ -202,7 +204,7 @@ def capacitor(x, y, columns, rows, count, top_net, bottom_net, up, side=UNIT, ri
             rect(MET4, min(cx, lx) - 0.2, min(cy, ly) - 0.2, max(cx, lx) + 0.2, max(cy, ly) + 0.2)
             via3(lx, ly)
 
-    xb, xt = x0 + 0.2, x2 - 0.2
+    xb, xt = (x2 - 0.2, x0 + 0.2) if mirrored else (x0 + 0.2, x2 - 0.2)
     rect(MET3, xb - 0.2, y, xb + 0.2, near)
     if up:
         via2(xb, y)
@@ -421,9 +423,10 @@ def plate_switches(right, bottom, summing, top_plate, width):
 
 
 def dac_unit(k):
-    """Switches of the kth CA/CB pair."""
-    return [switch(1, f"dal{k}", f"ap{k}", "vrefp"), switch(1, f"dal{k}", f"an{k}", "vrefn"), switch(1, f"dal{k}", f"az{k}", "vcm"),
-            switch(1, f"dar{k}", "c1e", "xn"), switch(1, f"dar{k}", "c2e", "xp"),
+    """Switches of the kth CA/CB pair. The left-plate switches sit in the middle, so that each long
+    drain drop to a plate track runs beside drops of its own kind or of its own capacitor only."""
+    return [switch(1, f"dar{k}", "c1e", "xn"), switch(1, f"dar{k}", "c2e", "xp"),
+            switch(1, f"dal{k}", f"ap{k}", "vrefp"), switch(1, f"dal{k}", f"an{k}", "vrefn"), switch(1, f"dal{k}", f"az{k}", "vcm"),
             switch(1, f"dbl{k}", f"an{k}", "vrefp"), switch(1, f"dbl{k}", f"ap{k}", "vrefn"), switch(1, f"dbl{k}", f"az{k}", "vcm"),
             switch(1, f"dbr{k}", "c1e", "xp"), switch(1, f"dbr{k}", "c2e", "xn")]
 
@@ -431,6 +434,20 @@ def dac_unit(k):
 PORTS = ["inp", "inn", "v1p", "v1n", "v2p", "v2n", "vcm", "vrefp", "vrefn", "ib", "vcmo", "imon",
          "ap1", "ap2", "ap3", "ap4", "an1", "an2", "an3", "an4", "az1", "az2", "az3", "az4",
          "c1", "c1b", "c2", "c2b", "c1e", "c1eb", "c2e", "c2eb", "rstph", "vdd", "vss"]
+# DAC PLATE TRACKS
+# Each plate track of the floating DAC runs between two shield tracks on vss, and all of them span
+# the whole group, so that no left plate, switched between the references, runs beside a right
+# plate or a summing node, and every plate track sees the same neighbours to the group's ends.
+# The left plates lie above the right plates. A vertical that crosses the left plates on its way
+# to a right plate then crosses every left plate of both halves, whose swings cancel (the CA and
+# CB plates of a unit move in opposite directions about vcm); a left plate's drop from the
+# capacitors below crosses every right plate, whose charges go to both summing nodes alike.
+# CA's tracks run in unit order and CB's in reverse, so each unit's two tracks lie at the same
+# mean depth, and its drops run beside their own capacitor's other drop for the same length.
+DAC_PLATES = [f"d{half}{side}{k}" for side in "lr" for half, units in (("a", (1, 2, 3, 4)), ("b", (4, 3, 2, 1))) for k in units]
+DAC_TRACKS = [name for k, plate in enumerate(DAC_PLATES) for name in (f"shield{k}", plate)] + [f"shield{len(DAC_PLATES)}"]
+DAC_SHIELDS = DAC_TRACKS[::2]
+
 # Clocks and selects sit above the analog nets, with the supplies and references between them.
 # Empty tracks keep the summing nodes and outputs off their neighbours.
 TRACKS = ["c1", "c1b", "c2", "c2b", "c1e", "c1eb", "c2e", "c2eb", "rstph",
@@ -440,7 +457,7 @@ TRACKS = ["c1", "c1b", "c2", "c2b", "c1e", "c1eb", "c2e", "c2eb", "rstph",
           "inp", "inn", "v2p", "v2n",
           "lap", "lan", "lbp", "lbn", "hap", "han", "hbp", "hbn", "gap", "gan", "gbp", "gbn", "gmap", "gman", "gmbp", "gmbn",
           "rap", "ran", "rbp", "rbn", "grap", "gran", "grbp", "grbn",
-          *[f"{side}{k}" for k in range(1, 5) for side in ("dar", "dal", "dbr", "dbl")]]
+          *DAC_TRACKS]
 CHANNEL_TOP = -22.0
 
 
@@ -483,15 +500,45 @@ def main(path):
     for top_net, bottom_net in sampling:
         more, x = capacitor(x, y, *SAMPLING, top_net, bottom_net, up=False, ring=True)
         ends += more
-    for top_net, bottom_net in units:
-        more, x = capacitor(x, y, 1, 1, 1, top_net, bottom_net, up=False)
+    # In the DAC row every other unit is mirrored, so that each unit's right-plate drop lies beside
+    # its neighbour's right-plate drop and its left-plate drop beside its other neighbour's left.
+    # Between two right-plate drops a vss drop rises to the top of the right plates' tracks, so
+    # that the longer right-plate drop does not face the left-plate drop of the neighbouring unit.
+    dac_row = len(units) - len(dac_order())
+    shield_drops, gap_drops = [], []
+    for index, (top_net, bottom_net) in enumerate(units):
+        mirrored = index >= dac_row and (index - dac_row) % 2 == 1
+        more, x = capacitor(x, y, 1, 1, 1, top_net, bottom_net, up=False, mirrored=mirrored)
         ends += more
         x += SINGLE - SHARED
+        if index >= dac_row and top_net == "vss":
+            shield_drops += [end[0] for end in more]
+        if mirrored:
+            gap_drops.append((right_drop + more[1][0]) / 2)
+        right_drop = more[1][0]
     for top_net, bottom_net in (("xn", "v1p"), ("xp", "v1n")):
         more, x = capacitor(x, y, 10, 14, 140, top_net, bottom_net, up=False, ring=True)
         ends += more
     for end in ends:
         channel.drop(*end, metal=MET4)
+
+    # DAC PLATE GROUP
+    # The plate tracks and shields all span the group. The shields take vss from the drops of the
+    # DAC row's end dummies, which cross them on their way up to the vss track.
+    for drop in shield_drops:
+        channel.reach(drop, DAC_PLATES[0])
+    low = min(channel.span[plate][0] for plate in DAC_PLATES)
+    high = max(channel.span[plate][1] for plate in DAC_PLATES)
+    for name in DAC_TRACKS:
+        channel.span[name] = (low, high)
+    for drop in shield_drops:
+        for shield in DAC_SHIELDS:
+            via3(drop, channel.y[shield])
+    right_shields = DAC_SHIELDS[len(DAC_SHIELDS) // 2:]
+    for drop in gap_drops:
+        rect(MET4, drop - 0.2, y - 0.2, drop + 0.2, channel.y[right_shields[0]] + 0.2)
+        for shield in right_shields:
+            via3(drop, channel.y[shield])
 
     # PORTS
     channel.draw()
