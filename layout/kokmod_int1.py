@@ -482,10 +482,13 @@ def main(path):
     x = samplers(x, channel, "c1", "c2", "ga")
     x = samplers(x, channel, "c2", "c1", "gb")
     x = bootsw(x, channel, "v1p", "v1n", "rstph")
-    x = group(x, [*plate_switches("ra", "c1e", "c2e", ("xn", "xp"), 2), *plate_switches("rb", "c2e", "c1e", ("xn", "xp"), 2),
-                  *plate_switches("gra", "c1e", "c2e", ("xp", "xn"), 0.5), *plate_switches("grb", "c2e", "c1e", ("xp", "xn"), 0.5),
-                  *[unit for k in range(1, 5) for unit in dac_unit(k)],
-                  switch(1, "xp", "rstph", "vcm"), switch(1, "xn", "rstph", "vcm")], {}, channel)[0]
+    plates = [*plate_switches("ra", "c1e", "c2e", ("xn", "xp"), 2), *plate_switches("rb", "c2e", "c1e", ("xn", "xp"), 2),
+              *plate_switches("gra", "c1e", "c2e", ("xp", "xn"), 0.5), *plate_switches("grb", "c2e", "c1e", ("xp", "xn"), 0.5)]
+    dac = [unit for k in range(1, 5) for unit in dac_unit(k)]
+    x, starts = group(x, [*plates, *dac, switch(1, "xp", "rstph", "vcm"), switch(1, "xn", "rstph", "vcm")], {}, channel)
+    # In each unit two body drops lie between a right-plate drain and a left-plate drain. They go on
+    # down to the bottom of the left plates' tracks, so the two drains do not face each other.
+    dac_bodies = [starts[len(plates) + index] for index in range(len(dac)) if index % 10 in (2, 8)]
     x, starts = group(x, OTA1, OTA1_PORTS, channel, OTA1_INSIDE)
     ota = starts[OTA1.index(INPUT_PAIR[0])]
 
@@ -502,8 +505,9 @@ def main(path):
         ends += more
     # In the DAC row every other unit is mirrored, so that each unit's right-plate drop lies beside
     # its neighbour's right-plate drop and its left-plate drop beside its other neighbour's left.
-    # Between two right-plate drops a vss drop rises to the top of the right plates' tracks, so
-    # that the longer right-plate drop does not face the left-plate drop of the neighbouring unit.
+    # A vss drop rises to the top of the right plates' tracks between two right-plate drops and
+    # between the two drops of each unit, so that no right-plate drop faces a left-plate drop,
+    # whatever the depth of its track.
     dac_row = len(units) - len(dac_order())
     shield_drops, gap_drops = [], []
     for index, (top_net, bottom_net) in enumerate(units):
@@ -513,6 +517,8 @@ def main(path):
         x += SINGLE - SHARED
         if index >= dac_row and top_net == "vss":
             shield_drops += [end[0] for end in more]
+        if index >= dac_row:
+            gap_drops.append((more[0][0] + more[1][0]) / 2)
         if mirrored:
             gap_drops.append((right_drop + more[1][0]) / 2)
         right_drop = more[1][0]
@@ -534,6 +540,11 @@ def main(path):
     for drop in shield_drops:
         for shield in DAC_SHIELDS:
             via3(drop, channel.y[shield])
+    left_shields = DAC_SHIELDS[:len(DAC_SHIELDS) // 2 + 1]
+    for body in dac_bodies:
+        rect(MET2, body - 0.14, channel.y[left_shields[-1]] - 0.185, body + 0.14, channel.y["vss"])
+        for shield in left_shields:
+            via2(body, channel.y[shield])
     right_shields = DAC_SHIELDS[len(DAC_SHIELDS) // 2:]
     for drop in gap_drops:
         rect(MET4, drop - 0.2, y - 0.2, drop + 0.2, channel.y[right_shields[0]] + 0.2)
