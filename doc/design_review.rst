@@ -188,7 +188,7 @@ that covers it. Where the covering part is not built yet, the case is on ``signo
      - A dc run costs 35 CPU minutes, so CI exceeds its aim and a 2-core machine its limit.
      - serious
      - The shared comparators cut the quantizer from 480 to 296 MOSFETs, but the time points did not
-       change and a run still takes 33 to 37 CPU minutes, and 56 on the extracted core.
+       change and a run still takes 33 to 37 CPU minutes, and 30 to 35 on the extracted core.
      - CPU time of the dc runs and the CI wall time in ``doc/design_notes.md``; ``cpu_budget`` on
        ``signoff/pending``.
    * - U8
@@ -201,3 +201,9 @@ that covers it. Where the covering part is not built yet, the case is on ``signo
        second integrator's sampling paths as kit switches and MIM capacitors.
      - ``settle`` row of ``signoff/kokmod_int1.toml`` (ss, -40 and 85 C, extracted);
        ``tests/test_settle.py``.
+   * - V1
+     - Drawn DAC plate tracks side by side: unequal left-to-right couplings, unit 4 9 % heavy,
+       dc +4 % FS extracted.
+     - serious
+     - Plate tracks between vss shields, left above right; vss drops between right-plate drops.
+     - ``make dc-extracted`` (``sweeps/dc_extracted.toml``).

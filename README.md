@@ -10,9 +10,9 @@ with the macro.
 
 Every block is a transistor-level circuit, run at the three locked corners, at the crossed corners
 (`make crossings`) and over ten fixed mismatch seeds where matching matters. The first integrator is
-drawn as the layout core by one klayout.db script, passes DRC and LVS, and settles in time
-extracted. A dc run on the extracted core takes 56 CPU minutes, so the whole-modulator benches still
-use its schematic. A real-number model in Verilator takes its parameters from short block runs at
+drawn as the layout core by one klayout.db script, passes DRC and LVS, settles in time extracted,
+and holds the dc row extracted at the three inputs at tt and at -0.6 FS at ss and ff (`make
+dc-extracted`, outside CI). The whole-modulator benches of the sign-off still use its schematic. A real-number model in Verilator takes its parameters from short block runs at
 each corner and mismatch seed and gives the SNDR rows. The logic (encoder and output registers) goes
 through the stock OpenROAD flow, and the transistor benches simulate the flow's netlist of the
 encoder. `signoff/pending` lists every unmet row with its best figure. The datasheet is
@@ -64,12 +64,15 @@ circuits, and the other block rows, and the switch at tt and ss, from `signoff s
 bench at each corner. The block
 benches run at trim code 3, and "at trim" repeats them at the code that the production trim selects
 for that process corner (5 at ss, 1 at ff). The dc and settle benches run the production trim
-themselves first, as the part ships, and settle also prints its untrimmed figure at code 3.
+themselves first, as the part ships, and settle also prints its untrimmed figure at code 3. The
+extracted column is from the layout of commit 0863dba: its dc rows from `make dc-extracted` (0.00 %
+at 0 FS at tt; the model agrees within 0.88 % FS), its settle row from `signoff run
+signoff/kokmod_int1.toml`.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ff_85C_1v98 | Extracted core | Bench |
 |---|---|---|---|---|---|---|
-| DC error at -0.6, +0.6 FS | ≤ 1 % FS | +0.04, -0.04 % (code 3) | -0.16, +0.16 % (code 5) | +0.14, +0.06 % (code 1) | -0.33 % at +0.6 FS, tt (code 3), plate shorts | dc |
-| Supply power while converting | ≤ 3.6 mW at tt | 1.18 mW | 0.92 mW | 1.48 mW | 1.17 mW at +0.6 FS, tt, plate shorts | dc |
+| DC error at -0.6, +0.6 FS | ≤ 1 % FS | +0.04, -0.04 % (code 3) | -0.16, +0.16 % (code 5) | +0.14, +0.06 % (code 1) | -0.74, +0.64 % at tt (code 3); -0.94 % at -0.6 FS at ss (code 5) and at ff (code 1) | dc |
+| Supply power while converting | ≤ 3.6 mW at tt | 1.18 mW | 0.92 mW | 1.48 mW | 1.22 mW at tt | dc |
 | OTA1 DC gain | ≥ 60 dB | 69.3 dB | 70.7 dB, 72.1 dB at trim | 67.3 dB, 66.1 dB at trim |  | ota1 |
 | OTA1 phase margin | ≥ 60° | 73.0° | 74.4°, 74.8° at trim | 72.0°, 71.6° at trim |  | ota1 |
 | OTA1 CMFB phase margin | ≥ 60° | 85.7° | 84.5°, 85.4° at trim | 87.6°, 87.8° at trim |  | ota1 |
@@ -79,7 +82,7 @@ themselves first, as the part ships, and settle also prints its untrimmed figure
 | Bias start-up, t95 from ramp start | ≤ 12 µs | 7.61 µs; 7.23 µs at -40 °C, 1.98 V | 8.87 µs, 8.84 µs at trim | 6.87 µs, 6.88 µs at trim; 7.16 µs at -40 °C, 1.98 V |  | startup |
 | Start-up kick current once conducting | ≤ 1 nA | 3e-4 nA | 4e-7 nA | 0.013 nA |  | startup |
 | OTA1 tail after trim at 27 °C | ±6 % | -0.66 % (code 3) | +3.88 % (code 5) | -2.03 % (code 1) |  | trim |
-| Settling to 0.05 % at -40 and 85 °C | ≤ 40 ns | | 31.04, 24.71 ns at trim; 36.08, 29.76 ns at code 3 | | 26.10, 22.87 ns, core alone, ss | settle |
+| Settling to 0.05 % at -40 and 85 °C | ≤ 40 ns | | 31.04, 24.71 ns at trim; 36.08, 29.76 ns at code 3 | | 24.93, 21.11 ns, core alone, ss | settle |
 | Largest gate oxide voltage, switch | ≤ 1.98 V | 1.82 V; 1.9966 V at -40 °C, 1.98 V (missed) | 1.67 V | 1.9926 V on the turn-on edge (missed); 1.9930 V at -40 °C |  | switch |
 | Comparator step, 1 mV decision, current | ≥ 50 mV, ≤ 2 ns, ≤ 50 µA | 50.5 mV, 1.42 ns, 32.3 µA | no figure (missed) | 46.5 mV (missed), 0.87 ns, 40.3 µA |  | comparator |
 
@@ -128,8 +131,7 @@ mean code by -0.325 % FS, through the noise gain of 2.6 from OTA1's input to the
 In the first integrator each input plate takes the other input in the phase after it samples, so
 the plates keep the input's common mode. With the plates shorted instead, the shorts drew the charge
 for their boosted nodes from the floating plates, OTA1's inputs sat at -0.25 V at ff, and the dc row
-missed there (+1.50 and -1.80 % FS). The extracted column of the dc rows is from the plate-short
-revision (doc/design_notes.md).
+missed there (+1.50 and -1.80 % FS).
 
 ![dc run at typical](doc/plots/dc_tt_plus06.png)
 
@@ -140,19 +142,27 @@ integrator outputs at the middle of each phase and the output code. It is made b
 ![drawn first integrator](doc/plots/kokmod_int1_layout.png)
 
 The drawn first integrator (`make layout`, rendered by layout/render.py) is one row of switches and
-OTA1 over a row of capacitor arrays, 1501 by 175 µm. Each bootstrapped switch is a compact cell with
+OTA1 over a row of capacitor arrays, 1501 by 188 µm. Each bootstrapped switch is a compact cell with
 its boost capacitor over its own devices, and the schematic of the switch carries the loads that its
-extraction shows on its internal nets. The core passes DRC in the kit's KLayout deck and in Magic,
-and LVS against the schematics less their estimated wire loads.
+extraction shows on its internal nets. Each plate track of the floating DAC runs between two vss
+shield tracks, the left plates (switched between the references) above the right plates (on the
+summing nodes), and vss drops separate each unit's right-plate drop from every left-plate drop, so
+the four units weigh the same, within 0.3 % of the schematic's weight against the input. The core passes
+DRC in the kit's KLayout deck and in Magic, and LVS against the schematics less their estimated
+wire loads.
 
 The settle row of the drawn core is judged on kokmod_int1 alone (signoff/kokmod_int1.toml). The
 bench runs the same stimulus as the macro's, with bench sources and kit devices in place of the
 neighbours: ib1 at the lowest current that a trimmed bias gives at the temperature (7.91 µA at
 -40 °C, 10.66 µA at 85 °C), vcmo through the bias divider's own resistor and filter, v2 through
 1.8 kΩ and 323 fF, and the second integrator's two sampling paths as kit switches and 37-unit MIM
-capacitors. Extracted, the core settles in 26.10 ns at -40 °C and 22.87 ns at 85 °C
-(ss_m40C_1v62), and signoff/kokmod_int1.toml ends SIGNOFF PASS in the clean-clone `.ci/run` of
-commit dacc357.
+capacitors. Extracted, the core settles in 24.93 ns at -40 °C and 21.11 ns at 85 °C
+(ss_m40C_1v62), and signoff/kokmod_int1.toml ends SIGNOFF PASS (`signoff run` of commit 0863dba).
+
+The dc bench also runs with the extracted core (sweeps/dc_extracted.toml, `make dc-extracted`),
+every other block as its schematic: at -0.6, 0 and +0.6 FS at tt and at -0.6 FS, where every
+negative code switches the fourth DAC unit, at ss and ff. Its five runs take about 30 to 35 CPU
+minutes each and stay outside CI.
 
 ## Use
 
@@ -166,7 +176,8 @@ make test    # the tests of the measurement, model, logic, trim and capacitor co
 `make dc` runs the whole modulator on transistors at dcin = -0.6, 0 and +0.6 FS, about half an
 hour of CPU for each input. `make blocks`, `make switch` and `make comparator` run the block and
 review benches, and `make crossings` runs each block's shortest bench at the crossed corners of
-sweeps/crossings.toml. `make layout` draws the first integrator. `make model` builds the model,
+sweeps/crossings.toml. `make layout` draws the first integrator, and `make dc-extracted` runs the
+dc bench on its extracted layout. `make model` builds the model,
 `make flow` runs the OpenROAD flow on the logic, and `make logic-bench` runs the Verilator bench
 and the Icarus reset test. `make signoff` runs the whole sign-off of both configurations, as CI
 does, and `make plots` redraws the datasheet's plots from the run folders it leaves.
@@ -191,5 +202,5 @@ SIGNOFF OPEN means that what failed is all on `signoff/pending`.
 | kokmod/ | capacitor table and capacitor draws, the flow netlist's ngspice form, trim procedure, the model's block runs and spectrum, DC, comparator, logic, flow and block measurements, plots and the datasheet table |
 | tests/ | pytest, the inputs it reads (tests/cases/) and the planted faults (tests/faults/) |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
-| sweeps/ | the crossed corners, run outside CI |
+| sweeps/ | the crossed corners and the dc bench on the extracted core, run outside CI |
 | doc/ | the datasheet, the design review and the design notes, and the plots |

@@ -157,6 +157,10 @@ The drawn first integrator is judged alone on its extracted layout (signoff/kokm
 Values from the clean-clone CI of commit dacc357. Each cell is the worst value at that corner over its inputs, temperatures and seeds; the margin is the worst over all corners.
 <!-- end of table -->
 
+The dc bench with the drawn core extracted and every other block as its schematic (`make
+dc-extracted`, layout of commit 0863dba) reads -0.74, 0.00 and +0.64 % FS at -0.6, 0 and +0.6 FS at
+tt_27C_1v80, and -0.94 % FS at -0.6 FS at ss_m40C_1v62 and ff_85C_1v98, against the 1 % FS limit.
+
 ## Plots
 
 Each plot is made by `make plots` (kokmod/plots.py and layout/render.py) from the run folders of

@@ -211,6 +211,17 @@ Figures name the run that made them. They are from the schematic unless they say
   come, and the sndr bench prints how many neighbours are crossed. The offsets themselves are left
   to the calibrated quantizer.
 
+### Unequal DAC units in the drawn core
+- Symptom: the dc bench with kokmod_int1 drawn and extracted, every other block schematic (`make dc-extracted`, sweeps/dc_extracted.toml, on the layout of commit b4a7f41), read +3.95 % FS at -0.6 FS, +0.10 % at 0 and -1.02 % at +0.6 FS at tt_27C_1v80 (code 3), and +3.07 % at ss_m40C_1v62 and +4.73 % at ff_85C_1v98, both at -0.6 FS, where the schematic core reads 0.04 to 0.16 %.
+- Cause: the sixteen DAC plate tracks of the routing channel lay side by side for 380 um, so each left plate, switched between the references, ran beside right plates, which sit on the summing nodes, with 27 to 42 fF between them. The couplings to the other half's right plates take charge from a unit, and they differed from unit to unit; dbl4, the last track, had vss on one side. Every negative code switches unit 4, so -0.6 FS showed it most. Summing each unit's plate couplings onto the summing nodes in the netlist of `signoff extract` (the MIM units taken at their area and perimeter; a calculation kept outside the project) gave unit weights of -2.15, -3.29, -3.45 and +8.88 % about their mean. No bench showed it: the whole-modulator benches run the schematic, whose wire loads go to ground, and the settle bench steps all four units together.
+- Fix, in five steps. The first three were read by the same calculation, and from the third on each unit's weight was also read from a transistor run of the core alone (a deck kept outside the project, with the settle bench's neighbours at tt) that sets one unit at +1 and then a 0.1 V differential input at code 0 and compares the steps of v1, giving each unit's weight in volts of differential input; the schematic reads 0.19320 V for every unit.
+  - Every plate track between two vss shield tracks, the left plates above the right plates, all over the group's whole span, and every other DAC unit mirrored so that right-plate drops face right-plate drops: +1.58, +0.33, -0.53 and -1.39 %.
+  - CB's tracks in reverse unit order, so that each unit's two tracks lie at the same mean depth, and each unit's right-plate switches at its ends: -0.32, -0.11, +0.10 and +0.33 %. What was left came from the longer right-plate drop of each mirrored pair, which faced the other unit's left-plate drop above the shorter one.
+  - A vss drop between each pair of right-plate drops, up to the top of the right plates' tracks: -0.02, -0.01, 0.00 and +0.03 % (commit b0cd35e). Its dc runs read +1.41, 0.00 and -1.50 % FS at tt and +1.11 and +1.80 % FS at ss and ff at -0.6 FS: the units were equal, and each weighed 0.20028 V, 3.7 % more than the schematic's.
+  - The body drop between each right-plate drain and left-plate drain of the DAC switches carried on down past the left plates' tracks: 0.19805 V. In this netlist, taking out the DAC plates' couplings (other than to vss) gave 0.18558 V, and taking out the input plates' 0.20838 V: the input plates' own wiring adds 5.2 % to the sampling capacitors and the DAC plates' added 6.7 % to a unit, most of it where each unit's right-plate drop ran 2 um beside its own left-plate drop.
+  - A vss drop between the two drops of each unit as well: 0.19278 V for every unit within 0.02 %, 0.22 % under the schematic.
+- Result (commit 0863dba): `make dc-extracted` reads -0.74, 0.00 and +0.64 % FS at -0.6, 0 and +0.6 FS at tt_27C_1v80 (code 3), and -0.94 % FS at -0.6 FS at both ss_m40C_1v62 (code 5) and ff_85C_1v98 (code 1); the model agrees within 0.68, 0, 0.59, 0.68 and 0.88 % FS. `signoff run signoff/kokmod_int1.toml` ends SIGNOFF PASS, with the extracted settle at 24.93 ns at -40 C and 21.11 ns at 85 C (ss_m40C_1v62). The core is 188 um tall against 175. The errors are now symmetric and of the other sign: the mean code runs 1.1 to 1.6 % above the input, where the unit weights against the input (0.22 % under the schematic) account for about 0.2 %; what sets the rest is not yet known, and it leaves 0.06 % FS of margin at ss and ff.
+
 ## Run time
 
 The budget is 20 CPU minutes for one dc run at the slow corner (T9 of doc/design_review.rst), and
@@ -235,11 +246,12 @@ Measured on this machine with ngspice 45, one thread per run:
   and that of kokmod_int1.toml 1037 s beside it; the whole `.ci/run` took about 80 minutes, within
   the 120-minute limit and over the 45-minute aim. The mismatch rows added about 70 runs of the
   short benches, and the nine dc runs still take two rounds on eight cores.
-- One dc run on the extracted kokmod_int1 (tt_27C_1v80, +0.6 FS, `signoff sim` with the layout key, shared machine) took 55.9 CPU
-  minutes against about 33 on the schematic, and read -0.33 % FS where the schematic reads +0.45 %: Cf1's
-  extracted parasitics add about 5 % to it. Nine such runs would take CI well past its limit on a
-  2-core machine, so the models configuration keeps the schematic of kokmod_int1 until the dc run is
-  cheaper (`settle_extracted` in `signoff/pending`).
+- One dc run on the extracted kokmod_int1 of the plate-short revision (tt_27C_1v80, +0.6 FS, `signoff sim` with the layout key, shared machine) took 55.9 CPU
+  minutes against about 33 on the schematic. On the layout of commit b4a7f41 and on the later ones, the
+  dc runs of `make dc-extracted` took 29.7 to 35.1 CPU minutes each (the dc command's `cpu_min`), five
+  side by side with up to five other runs: about as long as on the schematic. The models configuration
+  keeps the schematic of kokmod_int1 (`settle_extracted` in `signoff/pending`), and the five extracted
+  runs stay outside CI, which has no room for them.
 - In the clean-clone `.ci/run` of commit e2a649b (the switch with its drawn loads) the dc command took
   30.3 to 33.2 CPU minutes at tt, 32.9 to 36.9 at ss and 28.7 to 31.3 at ff. The sign-off of
   kokmod.toml took 4232 s and that of kokmod_int1.toml 927 s beside it, and the whole `.ci/run`
