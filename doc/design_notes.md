@@ -220,7 +220,7 @@ Figures name the run that made them. They are from the schematic unless they say
   - A vss drop between each pair of right-plate drops, up to the top of the right plates' tracks: -0.02, -0.01, 0.00 and +0.03 % (commit b0cd35e). Its dc runs read +1.41, 0.00 and -1.50 % FS at tt and +1.11 and +1.80 % FS at ss and ff at -0.6 FS: the units were equal, and each weighed 0.20028 V, 3.7 % more than the schematic's.
   - The body drop between each right-plate drain and left-plate drain of the DAC switches carried on down past the left plates' tracks: 0.19805 V. In this netlist, taking out the DAC plates' couplings (other than to vss) gave 0.18558 V, and taking out the input plates' 0.20838 V: the input plates' own wiring adds 5.2 % to the sampling capacitors and the DAC plates' added 6.7 % to a unit, most of it where each unit's right-plate drop ran 2 um beside its own left-plate drop.
   - A vss drop between the two drops of each unit as well: 0.19278 V for every unit within 0.02 %, 0.22 % under the schematic.
-- Result (commit 0863dba): `make dc-extracted` reads -0.74, 0.00 and +0.64 % FS at -0.6, 0 and +0.6 FS at tt_27C_1v80 (code 3), and -0.94 % FS at -0.6 FS at both ss_m40C_1v62 (code 5) and ff_85C_1v98 (code 1); the model agrees within 0.68, 0, 0.59, 0.68 and 0.88 % FS. `signoff run signoff/kokmod_int1.toml` ends SIGNOFF PASS, with the extracted settle at 24.93 ns at -40 C and 21.11 ns at 85 C (ss_m40C_1v62). The core is 188 um tall against 175. The errors are now symmetric and of the other sign: the mean code runs 1.1 to 1.6 % above the input, where the unit weights against the input (0.22 % under the schematic) account for about 0.2 %; what sets the rest is not yet known, and it leaves 0.06 % FS of margin at ss and ff.
+- Result (commit 0863dba): `make dc-extracted` reads -0.74, 0.00 and +0.64 % FS at -0.6, 0 and +0.6 FS at tt_27C_1v80 (code 3), and -0.94 % FS at -0.6 FS at both ss_m40C_1v62 (code 5) and ff_85C_1v98 (code 1); the model agrees within 0.68, 0, 0.59, 0.68 and 0.88 % FS. `signoff run signoff/kokmod_int1.toml` ends SIGNOFF PASS, with the extracted settle at 24.93 ns at -40 C and 21.11 ns at 85 C (ss_m40C_1v62). The core is 188 um tall against 175. The errors are now symmetric and of the other sign: the mean code runs 1.1 to 1.6 % above the input, where the unit weights against the input (0.22 % under the schematic) account for about 0.2 %; what sets the rest is not yet known, and it leaves 0.06 % FS of margin at ss and ff. The same transistor run with v2 stepped shows the resonator 20 % heavier against the input than in the schematic, and its two paths 29 % apart (`int1_path_balance` in `signoff/pending`).
 
 ## Run time
 
