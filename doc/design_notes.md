@@ -284,6 +284,11 @@ Measured on this machine with ngspice 45, one thread per run:
   transistor run took 32.5 to 36.1 CPU minutes at tt, 34.6 to 41.6 at ss and 31.0 to 39.8 at ff,
   and an sndr sample 2.9 to 3.7. The whole `.ci/run` took 111 minutes, and the first of the two
   clean-clone runs of this revision (commit 0e79a91) 94.
+- In the clean-clone `.ci/run` of commit 989d0d3 (the shielded DAC tracks of the drawn core), on a machine running nothing
+  else, the dc command took 14.5 to 18.9 CPU minutes (15.4 to 17.2 at tt, 16.9 to 18.9 at ss, 14.5 to 15.1 at ff) and an
+  sndr sample 1.04 to 1.51. The sign-off of kokmod.toml took 2572 s and that of kokmod_int1.toml 627 s beside it, and the
+  whole `.ci/run` 58 minutes. The same dc command had taken 30 to 41 CPU minutes in the earlier clean-clone runs; what
+  else ran on the machine then is not recorded, so the difference is not explained.
 - Levers not yet tried: removing the set-reset latches behind the comparators and merging the zero
   and reset plate switches in the DAC drivers. The quantizer is to be redesigned for its offset
   calibration, and the run time will be measured again on that design, so the item stays on
