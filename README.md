@@ -11,9 +11,10 @@ with the macro.
 Every block is a transistor-level circuit, run at the three locked corners, at the crossed corners
 (`make crossings`) and over ten fixed mismatch seeds where matching matters. The first integrator is
 drawn as the layout core by one klayout.db script, passes DRC and LVS, settles in time extracted,
-and holds the dc row extracted at the three inputs at tt and at -0.6 FS at ss and ff (`make
-dc-extracted`, outside CI). The whole-modulator benches of the sign-off still use its schematic. A real-number model in Verilator takes its parameters from short block runs at
-each corner and mismatch seed and gives the SNDR rows. The logic (encoder and output registers) goes
+and holds the dc row extracted at the three inputs at tt and at -0.6 FS at ss and ff, worst
+-0.94 % FS (`make dc-extracted`, outside CI). The whole-modulator benches of the sign-off still use
+its schematic. A real-number model in Verilator takes its parameters from short block runs at each
+corner and mismatch seed and gives the SNDR rows. The logic (encoder and output registers) goes
 through the stock OpenROAD flow, and the transistor benches simulate the flow's netlist of the
 encoder. `signoff/pending` lists every unmet row with its best figure. The datasheet is
 doc/datasheet.md.
@@ -147,9 +148,8 @@ its boost capacitor over its own devices, and the schematic of the switch carrie
 extraction shows on its internal nets. Each plate track of the floating DAC runs between two vss
 shield tracks, the left plates (switched between the references) above the right plates (on the
 summing nodes), and vss drops separate each unit's right-plate drop from every left-plate drop, so
-the four units weigh the same, within 0.3 % of the schematic's weight against the input. The core passes
-DRC in the kit's KLayout deck and in Magic, and LVS against the schematics less their estimated
-wire loads.
+that the four units weigh the same (doc/design_notes.md). The core passes DRC in the kit's KLayout
+deck and in Magic, and LVS against the schematics less their estimated wire loads.
 
 The settle row of the drawn core is judged on kokmod_int1 alone (signoff/kokmod_int1.toml). The
 bench runs the same stimulus as the macro's, with bench sources and kit devices in place of the
@@ -177,10 +177,10 @@ make test    # the tests of the measurement, model, logic, trim and capacitor co
 hour of CPU for each input. `make blocks`, `make switch` and `make comparator` run the block and
 review benches, and `make crossings` runs each block's shortest bench at the crossed corners of
 sweeps/crossings.toml. `make layout` draws the first integrator, and `make dc-extracted` runs the
-dc bench on its extracted layout. `make model` builds the model,
-`make flow` runs the OpenROAD flow on the logic, and `make logic-bench` runs the Verilator bench
-and the Icarus reset test. `make signoff` runs the whole sign-off of both configurations, as CI
-does, and `make plots` redraws the datasheet's plots from the run folders it leaves.
+dc bench on its extracted layout. `make model` builds the model, `make flow` runs the OpenROAD
+flow on the logic, and `make logic-bench` runs the Verilator bench and the Icarus reset test. `make
+signoff` runs the whole sign-off of both configurations, as CI does, and `make plots` redraws the
+datasheet's plots from the run folders it leaves.
 
 The project needs these tools on the PATH: ngspice 45 with its d_cosim code model for Icarus,
 Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, Verilator, Icarus
