@@ -486,9 +486,10 @@ def main(path):
               *plate_switches("gra", "c1e", "c2e", ("xp", "xn"), 0.5), *plate_switches("grb", "c2e", "c1e", ("xp", "xn"), 0.5)]
     dac = [unit for k in range(1, 5) for unit in dac_unit(k)]
     x, starts = group(x, [*plates, *dac, switch(1, "xp", "rstph", "vcm"), switch(1, "xn", "rstph", "vcm")], {}, channel)
-    # In each unit two body drops lie between a right-plate drain and a left-plate drain. They go on
-    # down to the bottom of the left plates' tracks, so the two drains do not face each other.
-    dac_bodies = [starts[len(plates) + index] for index in range(len(dac)) if index % 10 in (2, 8)]
+    # Where a right-plate drain and a left-plate drain are neighbours, the body drop between them
+    # goes on down to the bottom of the left plates' tracks, so the two drains do not face each other.
+    sides = [element[-1][0][2] for element in dac]
+    dac_bodies = [starts[len(plates) + index] for index in range(1, len(dac)) if sides[index] != sides[index - 1]]
     x, starts = group(x, OTA1, OTA1_PORTS, channel, OTA1_INSIDE)
     ota = starts[OTA1.index(INPUT_PAIR[0])]
 
@@ -515,12 +516,12 @@ def main(path):
         more, x = capacitor(x, y, 1, 1, 1, top_net, bottom_net, up=False, mirrored=mirrored)
         ends += more
         x += SINGLE - SHARED
-        if index >= dac_row and top_net == "vss":
-            shield_drops += [end[0] for end in more]
         if index >= dac_row:
             gap_drops.append((more[0][0] + more[1][0]) / 2)
-        if mirrored:
-            gap_drops.append((right_drop + more[1][0]) / 2)
+            if mirrored:
+                gap_drops.append((right_drop + more[1][0]) / 2)
+            if top_net == "vss":
+                shield_drops += [end[0] for end in more]
         right_drop = more[1][0]
     for top_net, bottom_net in (("xn", "v1p"), ("xp", "v1n")):
         more, x = capacitor(x, y, 10, 14, 140, top_net, bottom_net, up=False, ring=True)
