@@ -84,7 +84,7 @@ blocks: logic
 	done
 
 # THE DC BENCH ON THE EXTRACTED FIRST INTEGRATOR, RESULTS RECORDED IN doc/design_notes.md
-# 30 to 35 CPU minutes a run: the three inputs at tt, then -0.6 FS at ss and ff (sweeps/dc_extracted.toml).
+# 30 to 37 CPU minutes a run: the three inputs at tt, then -0.6 FS at ss and ff (sweeps/dc_extracted.toml).
 # Both runs go ahead, and the target fails if either one misses.
 dc-extracted: logic layout
 	signoff sim sweeps/dc_extracted.toml dc --corner tt_27C_1v80 --at dcin=-0.6,0,0.6 --out build/dc_extracted/tt; \

@@ -188,7 +188,7 @@ that covers it. Where the covering part is not built yet, the case is on ``signo
      - A dc run costs 35 CPU minutes, so CI exceeds its aim and a 2-core machine its limit.
      - serious
      - The shared comparators cut the quantizer from 480 to 296 MOSFETs, but the time points did not
-       change and a run still takes 33 to 37 CPU minutes, and 30 to 35 on the extracted core.
+       change and a run still takes 33 to 37 CPU minutes, and 30 to 37 on the extracted core.
      - CPU time of the dc runs and the CI wall time in ``doc/design_notes.md``; ``cpu_budget`` on
        ``signoff/pending``.
    * - U8

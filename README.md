@@ -161,8 +161,9 @@ capacitors. Extracted, the core settles in 24.93 ns at -40 °C and 21.11 ns at 8
 
 The dc bench also runs with the extracted core (sweeps/dc_extracted.toml, `make dc-extracted`),
 every other block as its schematic: at -0.6, 0 and +0.6 FS at tt and at -0.6 FS, where every
-negative code switches the fourth DAC unit, at ss and ff. Its five runs take about 30 to 35 CPU
-minutes each and stay outside CI.
+negative code switches the fourth DAC unit, at ss and ff. Its five runs stay outside CI; on the
+layouts of commits b4a7f41 to 0863dba they took 29.7 to 37.4 CPU minutes each (the dc command's
+`cpu_min`, extracted core, five runs side by side with other work).
 
 ## Use
 

@@ -248,7 +248,7 @@ Measured on this machine with ngspice 45, one thread per run:
   short benches, and the nine dc runs still take two rounds on eight cores.
 - One dc run on the extracted kokmod_int1 of the plate-short revision (tt_27C_1v80, +0.6 FS, `signoff sim` with the layout key, shared machine) took 55.9 CPU
   minutes against about 33 on the schematic. On the layout of commit b4a7f41 and on the later ones, the
-  dc runs of `make dc-extracted` took 29.7 to 35.1 CPU minutes each (the dc command's `cpu_min`), five
+  dc runs of `make dc-extracted` took 29.7 to 37.4 CPU minutes each (the dc command's `cpu_min`), five
   side by side with up to five other runs: about as long as on the schematic. The models configuration
   keeps the schematic of kokmod_int1 (`settle_extracted` in `signoff/pending`), and the five extracted
   runs stay outside CI, which has no room for them.
